@@ -1,0 +1,46 @@
+import pytest
+
+from lerpot.datasheet import DatasheetError, characteristics, values
+
+ROW = {"name": "gain", "figure": "trim.error_1m_pct", "min": -1.5, "max": 1.5, "unit": "%",
+       "about": "Gain error"}
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def table(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(f"{line}\n" for line in lines))
+    return values(path)
+
+
+def worst(lines, tmp_path, row=ROW):
+    line = characteristics([row], table(tmp_path, lines))[2]
+    return line.split(" | ")[3:5]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_nearest_its_limit_in_either_order(tmp_path, order):
+    lines = ["gain,tt,0.2,%,schematic", "gain,ss,-1.2,%,schematic", "gain,ff,1.1,%,schematic"]
+    assert worst(lines[::order], tmp_path) == ["-1.2", "ss"]
+
+
+def test_typical_is_the_median_at_tt(tmp_path):
+    lines = ["gain,tt temp=27 sample 1,0.1,%,schematic", "gain,tt temp=27 sample 2,0.3,%,schematic",
+             "gain,tt temp=27 sample 3,0.9,%,schematic", "gain,ss,1.4,%,schematic"]
+    line = characteristics([ROW], table(tmp_path, lines))[2]
+    assert line.split(" | ")[2] == "0.3"
+
+
+def test_unmeasured_row_says_so(tmp_path):
+    line = characteristics([ROW], table(tmp_path, ["gain,,,%,"]))[2]
+    assert "not measured" in line
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="line 2"):
+        table(tmp_path, ["gain,tt,high,%,schematic"])
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read"):
+        values(tmp_path / "none.csv")

@@ -9,7 +9,7 @@ LEAVES := lerpot_opamp lerpot_cf lerpot_unit lerpot_taps lerpot_trimdrv \
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := trim noise loop colbuf linearity mux function crosstalk drift
 
-.PHONY: all netlists typ corners trim start test check layout extracted layout-plot voltammogram crossings clean
+.PHONY: all netlists typ corners trim start test check layout extracted layout-plot voltammogram plots datasheet crossings clean
 all: netlists
 
 # NETLISTS
@@ -109,9 +109,33 @@ layout-plot: doc/channel_layout.png
 doc/channel_layout.png: build/gds/lerpot_channel.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
 
-# LATER WORK
-voltammogram:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# MODEL
+# The model bench's block runs at one corner give the model's parameters.
+build/model/%.json: $(NETLISTS) build/extracted/lerpot_channel.fingers.spice lerpot/benches/model.py lerpot/model.py
+	signoff sim $(CONFIG) model --corner $* --out build/signoff/model_$*
+	@mkdir -p build/model
+	cp build/signoff/model_$*/spec/model/$*/model.json $@
+
+voltammogram: build/model/$(CORNER).json
+	$(PYTHON) -m lerpot.voltammogram $< doc/voltammogram.png
+
+# DATASHEET
+# Curves and tables come from the last whole sign-off run (make check) and the model.
+RUN ?= build/signoff/lerpot
+RUN_NAME ?= the sign-off run of $(shell git rev-parse --short HEAD)
+SOURCE := extracted layout
+
+plots: build/model/tt.json
+	$(PYTHON) -m lerpot.plots response $< doc/transimpedance.png
+	$(PYTHON) -m lerpot.plots trim $< doc/trim_sweep.png \
+	  --sweep $(RUN)/spec/trim/tt_temp_27_sample_1/sweep.csv --source "$(SOURCE)" --corner tt
+	$(PYTHON) -m lerpot.plots noise $< doc/noise.png
+	$(PYTHON) -m lerpot.plots row $(RUN)/spec/function/tt/out.csv doc/row_cycle.png \
+	  --source "$(SOURCE)" --corner tt
+	$(PYTHON) -m lerpot.plots voltammogram $< doc/voltammogram.png
+
+datasheet:
+	$(PYTHON) -m lerpot.datasheet $(RUN) doc/datasheet.md "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -136,7 +136,8 @@ limit was eased.
      - minor
      - The model-moving fault is aimed at the model row, whose block runs use the leaves, and
        the other circuit fault at a block that stays schematic.
-     - The two circuit faults, which come with the model.
+     - The planted faults element3_length (model row) and miller_digits_swapped (column
+       buffer phase margin), in CI.
    * - DR11
      - The 100 k loop sets Cf near 20 pF, so 32 channels hold about 0.53 mm2 of MIM, three
        times the PDK's recommended total for a chip (MIM.gR, 174,800 um2).
@@ -172,6 +173,15 @@ Runs outside CI
   and hot, fast and hot at 3.0 V, and fast and cold at 3.6 V with slow passives met every row
   on the schematic. The nearest to their limits were the column buffer's 57.3 deg at fast and
   hot, 3.0 V, low input, and a trimmed error of -0.80% at fast and cold with slow passives.
+
+- DR10: with trim element 3 given element 2's length in the unit's schematic, the model row
+  read -6.36% at code 15 and -5.07% at code 31 at tt, while the drawn channel was unchanged.
+  With the column buffer's Miller capacitors drawn 13.1 um square instead of 31.1 um, its
+  phase margin fell to between -2.5 and 17.9 deg at ss and to -14.7 deg at ff. Both are
+  ``signoff sim`` runs of the patched copies outside CI.
+- The model bench's own op-amp run holds IN with a source and closes a 1 Gohm, 1 F servo
+  around the op-amp to set its DC point, which is the usual open-loop measurement. Neither
+  sits between blocks of the IP.
 
 Found sound
 -----------

@@ -91,6 +91,14 @@ figure here is from the schematic: from a block's own testbench while it was bei
   solver, since KLU breaks .noise). The power-up deck needs a 10 Gohm shunt, because with
   1 Tohm its supply ramp stopped on a time step too small at ss.
 
+## Faults
+
+- **The first model fault gave the row no value.** Its build remade every netlist, so the
+  channel's own netlist took the short element 3 too, and signoff refused the drawn
+  channel's extraction as no longer matching it. The model row then printed nothing, which
+  is no catch. The fault's build now remakes only the unit's netlist, which the model's block
+  runs read, and the row reads -6.36% at code 15 and -5.07% at code 31 at tt.
+
 ## Flow
 
 - **Leaf netlists came out without a `.subckt` line.** `set top_is_subckt 1` given with

@@ -1,0 +1,164 @@
+# lerpot column datasheet
+
+lerpot is a column of four resistive-feedback transimpedance amplifiers for fast-scan cyclic
+voltammetry (FSCV) of dopamine at 400 V/s, with one class-AB column output shared by time
+multiplexing. It is built on IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim
+capacitors. Each channel's gain is set to 100 k, 200 k, 500 k or 1 M and trimmed by its own
+5-bit code to within 1.5% of nominal at every corner and mismatch sample.
+
+## Block diagram
+
+```
+                       VREF (VDD/2)
+                          |
+ RE ramp --[electrode]--+-|--- IN --(-)\
+                        | +------- (+) op-amp >-- O --[force TG]-- tap (U1, U2, U5, U10)
+                        |                      |                    |
+                        +--------- Cf ---------+               [sense TG]
+                        |                                           |
+                        +-- U1 -- U2 -- ... -- U10                OUT_CH
+                            ten trimmed 100 k units                 |
+                                                          channel half of the mux
+                                                                    |      (x4 channels)
+              IREF --> bias --> VBN, VBP              shared half, class AB --> OUT (10 pF)
+              GAIN1..0 --> decoder --> GSEL, GSELB
+```
+
+Each channel holds the op-amp, Cf, the trimmed string with its Kelvin taps, the trim drivers
+and the non-inverting half of the multiplexer. The column holds the bias, the gain decoder and
+the shared inverting half of the multiplexer with the class-AB output.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| VREF | input | working-electrode bias at VDD/2, drives gates only |
+| IREF | input | 10 uA reference current, sunk by the bias block |
+| IN0 to IN3 | input | working electrodes |
+| GAIN1, GAIN0 | input | 00 = 100 k, 01 = 200 k, 10 = 500 k, 11 = 1 M, shared by all channels |
+| TRIMk_4 to TRIMk_0 | input | trim code of channel k, 0 to 31 |
+| ROW0 to ROW3 | input | row selects, active high |
+| OUT | output | column output, class AB |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | 0 | 27 | 70 | C |
+| VREF | | VDD/2 | | V |
+| IREF | | 10 | | uA |
+| Load on OUT | | | 10 | pF |
+| Channel output O and OUT_CH | VREF - 1.2 | | VREF + 1.2 | V |
+| Input current at 1 M (100 k) | -1.2 (-12) | | 1.2 (12) | uA |
+| RE at 3.0 V | 0.2 | | 1.9 | V |
+| Row slot | | 1.5625 | | us |
+| Row overlap (make before break) | 10 | | 30 | ns |
+| Electrode double layer | | 0.75 | | nF |
+
+Rows overlap so that the buffer never sees a gap with no row selected, which would open its
+loop and let OUT run to a rail. A 32-row frame lasts 50 us, so each channel is read at 20 kS/s.
+
+## Normal operation
+
+The FSCV ramp drives the reference electrode RE through an off-chip source. The op-amp holds IN
+at VREF, so the electrode potential is VREF - V(RE), and the cell's current flows into IN and
+through the selected part of the string. O falls by the string's resistance times the current,
+and the sense TG of the selected tap passes the tap voltage to OUT_CH. When its row is
+selected, the channel's half of the multiplexer closes the column buffer's loop, and OUT follows
+OUT_CH.
+
+Gain and trim are static between scans. The trim procedure runs once at 27 C at 1 M: it injects
++0.2 uA and -0.2 uA at code 16, computes the code from the output difference, then measures that
+code and both its neighbours and keeps the best. One code serves all four gains.
+
+| Gain | Units in the string | Transimpedance at code c |
+|---|---|---|
+| 100 k | 1 | 100 k x (0.75 + c/64) |
+| 200 k | 2 | 200 k x (0.75 + c/64) |
+| 500 k | 5 | 500 k x (0.75 + c/64) |
+| 1 M | 10 | 1 M x (0.75 + c/64) |
+
+The trim spans -25% to +23.4% of nominal in steps of 1.5625%, and code 16 is nominal at tt.
+
+## Changes from the published front end
+
+The channel carries the segmented resistive-feedback TIA, the half-shared multiplexer and the
+class-AB output of *A 128-ch Area-Efficient Neurochemical-Sensing Front-End for FSCV Recordings
+of Dopamine* (Sections II-A to II-C) from 0.35 um to SG13G2. Two things change.
+
+- **The ramp is on RE.** The published chip applies the FSCV ramp to the amplifiers' shared
+  non-inverting input, sweeping it from 1.15 V to 2.85 V, with the Ag|AgCl reference held at
+  1.55 V (Section IV-B and IV-C). Here the working electrode stays at VREF and the ramp drives
+  RE instead. The op-amp's inputs, the string and every TG then sit at a fixed common mode, so
+  the op-amp needs no input range beyond VREF, the switch resistances in the string do not
+  move with the scan, and the trim holds over the whole scan. RE must swing 0.2 V to 1.9 V at
+  3.0 V, and because RE is shared, the channels' currents return through the ramp source's
+  output resistance, which sets the adjacent-channel isolation.
+- **Every channel has a trim.** The published array calibrates each amplifier's gain after
+  measurement, with a spread of 1.16 +- 0.04 M at its highest gain (Section III-A). The rppd
+  sheet resistance of this PDK spreads further than the 1.5% limit allows, so the string is
+  ten identical units, each a 75 k base and five binary trim elements. Trim bit j inserts
+  element j in every unit at once, so the trim acts in proportion to the selected gain. Each
+  element has a series TG and a bypass TG of equal size driven in antiphase, so every unit
+  carries exactly five switch resistances at every code and each step is the element alone.
+  The taps are Kelvin: a force TG carries the current and a sense TG reads the tap, so the
+  force TG's resistance never enters the transimpedance.
+
+## Electrical characteristics
+
+The rows are the specification's. Column benches simulate the drawn channel as extracted
+(capacitance only) inside the column, whose buffer, bias, decoder and off mux halves stay
+schematic. The buffer's own bench is schematic. The model row compares the model, fed by block
+runs of the schematic leaves, with a transistor run of the extracted channel. Trim rows take 20
+mismatch samples a corner at 27 C. The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow
+passives) and ff (3.6 V, 70 C, fast passives).
+
+<!-- GENERATED by make datasheet: do not edit below -->
+<!-- GENERATED by make datasheet: do not edit above -->
+
+The model carries no column buffer and no sampling, so its bandwidth is that of OUT_CH.
+
+## Curves
+
+The curves are drawn by `make plots` (`lerpot/plots.py`) from the model at tt and from the
+sign-off run named above. Each curve says where it comes from.
+
+![Transimpedance against frequency](transimpedance.png)
+
+![Trim code sweep at 1 M](trim_sweep.png)
+
+![Input-referred noise density at 1 M](noise.png)
+
+![Column output over a row cycle](row_cycle.png)
+
+## Voltammogram
+
+`make voltammogram` drives the model with 100 ms of FSCV: the electrode potential runs from
+-0.4 V to 1.3 V and back at 400 V/s (8.5 ms) and is held at -0.4 V for the rest of the period.
+The electrode current is the double layer's charging current (0.3 uA on the ramps), a small
+surface term, and the dopamine redox current with its oxidation peak near +0.6 V and its
+reduction peak near -0.2 V. The peak oxidation current is 51.9 nA per uM, the carbon-fiber
+sensitivity of *A 128-ch Area-Efficient Neurochemical-Sensing Front-End for FSCV Recordings of
+Dopamine* (Section IV-C), whose recordings of 10 uM show the peaks near 0.4 V and -0.1 V against
+their own reference. The peak widths, the reduction peak's share and the surface term are
+assumed and say so in the code. The model carries the current to OUT_CH with its gain, trim
+code, offset, bandwidth and seeded noise, the column samples it once per 50 us frame, and the
+scan without dopamine is subtracted.
+
+![Background-subtracted voltammogram, 1 uM](voltammogram.png)
+
+Nothing band-limits OUT before the column samples it, so each sample carries the op-amp's
+voltage noise lifted by the electrode's noise gain up to the loop's bandwidth. The noise of a
+background-subtracted trace is therefore well above the in-band figure of the noise row, which
+covers 10 Hz to 5 kHz.
+
+## Layout
+
+The channel cell is 594.5 um by 100 um (59,450 um2) and abuts its neighbours at a 100 um row
+pitch. The units' bases form a common-centroid array with a dummy at each end, the op-amp's
+input pair is interdigitated ABBA with dummies, and Cf lies in MIM over the string. DRC and LVS
+are clean in the channel configuration's sign-off run.
+
+![Channel layout](channel_layout.png)

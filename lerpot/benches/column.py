@@ -2,6 +2,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from time import perf_counter
 
 from lerpot.measure import MeasureError, at
 from lerpot.spice import Session, SpiceError
@@ -29,30 +30,36 @@ def environment(name):
 
 
 class Column:
-    """The column with its bench sources: supplies, electrodes, input currents, logic pins."""
+    """The column with its bench sources: supplies, electrodes, input currents, logic pins.
 
-    def __init__(self, log_name, start=True):
+    With single set, channels 1 to 3 are left out (lerpot_column_single), for benches that
+    read channel 0 alone."""
+
+    def __init__(self, log_name, start=True, single=False):
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.temp = float(environment("SIGNOFF_TEMP"))
         self.vref = self.vdd / 2
-        pins = ["gain1", "gain0"] + [f"row{channel}" for channel in range(CHANNELS)]
-        pins += [f"trim{channel}_{bit}" for channel in range(CHANNELS) for bit in range(4, -1, -1)]
+        self.channels = range(1) if single else range(CHANNELS)
+        pins = ["gain1", "gain0"] + [f"row{channel}" for channel in self.channels]
+        pins += [f"trim{channel}_{bit}" for channel in self.channels for bit in range(4, -1, -1)]
         self.levels = dict.fromkeys(pins, 0.0)
-        self.amps = [0.0] * CHANNELS
+        self.amps = [0.0] * len(self.channels)
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
         self.corner = environment("SIGNOFF_CORNER")
         self.session = Session(self._deck(header, netlist, start), folder / log_name)
+        self.transients = 0
 
     def _deck(self, header, netlist, start):
         parts = [f"lerpot column, {Path(environment('SIGNOFF_DIR')).name}", header, netlist]
-        levels = ["cir/lerpot_column.spice", "benches/randles.spice"]
+        level = "lerpot_column_single" if len(self.channels) == 1 else "lerpot_column"
+        levels = [f"cir/{level}.spice", "benches/randles.spice"]
         if not re.search(r"^\.subckt\s+lerpot_channel\s", netlist, re.I | re.M):
             levels.insert(0, "cir/lerpot_channel.spice")
         for name in levels:
             parts.append((ROOT / name).read_text())
-        parts.append(self._fixture())
+        parts.append(self._fixture(level))
 
         # A saved operating point of the corner cuts the first solution from about 30 s of
         # gmin stepping to a few seconds. Corners without one start from zero.
@@ -67,7 +74,7 @@ class Column:
         parts.append(".option klu rshunt=1e12")
         return "\n".join(parts) + "\n.end\n"
 
-    def _fixture(self):
+    def _fixture(self, level):
         # The supply is stiff. With 1 ohm in series the time step collapsed on the
         # supply node at some code edges.
         lines = ["* SUPPLIES",
@@ -77,23 +84,25 @@ class Column:
                  "iref vdd iref 10u",
                  "* ELECTRODES",
                  f"vre re 0 {self.vref}"]
-        for channel in range(CHANNELS):
+        for channel in self.channels:
             lines += [f"xel{channel} in{channel} re randles",
                       f"iin{channel} 0 in{channel} pwl(0 0 1 0)"]
         lines.append("* LOGIC PINS")
         for pin in self.levels:
             lines += [f"v{pin} {pin}_source 0 pwl(0 0 1 0)",
                       f"r{pin} {pin}_source {pin} {SOURCE_OHMS}"]
-        ports = ["vdd", "0", "vref", "iref"] + [f"in{channel}" for channel in range(CHANNELS)]
+        ports = ["vdd", "0", "vref", "iref"] + [f"in{channel}" for channel in self.channels]
         ports += ["gain1", "gain0"]
-        ports += [f"trim{channel}_{bit}" for channel in range(CHANNELS) for bit in range(4, -1, -1)]
-        ports += [f"row{channel}" for channel in range(CHANNELS)] + ["out"]
-        lines += ["* COLUMN", "xcol " + " ".join(ports) + " lerpot_column", "cout out 0 10p"]
+        ports += [f"trim{channel}_{bit}" for channel in self.channels for bit in range(4, -1, -1)]
+        ports += [f"row{channel}" for channel in self.channels] + ["out"]
+        lines += ["* COLUMN", "xcol " + " ".join(ports) + f" {level}", "cout out 0 10p"]
         return "\n".join(lines)
 
     # STEADY SETTINGS
     # These hold from the start of the next transient.
     def level(self, pin, high):
+        if pin not in self.levels:
+            raise SpiceError(f"the fixture has no pin {pin}")
         self.levels[pin] = self.vdd if high else 0.0
 
     def gain(self, ohms):
@@ -106,7 +115,7 @@ class Column:
             self.level(f"trim{channel}_{bit}", code >> bit & 1)
 
     def row(self, selected):
-        for channel in range(CHANNELS):
+        for channel in self.channels:
             self.level(f"row{channel}", channel == selected)
 
     def current(self, channel, amps):
@@ -132,52 +141,64 @@ class Column:
         """A logic pin's own sequence: (time, high) pairs."""
         self._pwl(f"v{pin}", [(time, self.vdd if high else 0.0) for time, high in points])
 
+    def _plan(self, channel, plan):
+        """Trim pins and input current of one channel stepped through (code, amps) slots. A
+        slot may name a gain as well, (code, amps, ohms), which then sets the gain pins."""
+        pins = {f"trim{channel}_{bit}": [code >> bit & 1 for code, *_ in plan] for bit in range(5)}
+        if any(len(slot) > 2 for slot in plan):
+            pins["gain1"] = [GAINS[slot[2]][0] for slot in plan]
+            pins["gain0"] = [GAINS[slot[2]][1] for slot in plan]
+        for pin, highs in pins.items():
+            points = [(0, highs[0])]
+            for index in range(1, len(plan)):
+                if highs[index] != highs[index - 1]:
+                    points += [(index * SLOT, highs[index - 1]), (index * SLOT + EDGE, highs[index])]
+            self.waveform(pin, points + [(len(plan) * SLOT + 1, highs[-1])])
+        amps = [(0, plan[0][1])]
+        for index in range(1, len(plan)):
+            if plan[index][1] != plan[index - 1][1]:
+                start = index * SLOT
+                amps += [(start, plan[index - 1][1]), (start + RAMP, plan[index][1])]
+        self._pwl(f"iin{channel}", amps + [(len(plan) * SLOT + 1, amps[-1][1])])
+
+    def transient(self, saved, stop, step, largest):
+        self.session.command("delete all")
+        self.session.command("save " + " ".join(saved))
+        began = perf_counter()
+        self.session.command(f"tran {step:.6g} {stop:.12g} 0 {largest:.6g}")
+        self.transients += 1
+        time = self.session.vector("time")
+        self.session.command(f"echo transient {self.transients}: {stop * 1e3:.4g} ms "
+                             f"{len(time)} points {perf_counter() - began:.1f} s")
+        return time, {name: self.session.vector(name) for name in saved}
+
     # READINGS
-    # A new operating point costs about 40 s of gmin stepping on this column, so one
-    # transient steps through a whole plan of codes and currents, each held for a slot.
+    # A new operating point costs 15 to 30 s on the whole column and a few seconds on the
+    # single channel, so one transient steps through a whole plan of codes and currents,
+    # each held for a slot.
     # Pins and currents change only where the plan says, with edges that the sources
     # announce as breakpoints. Changes made to a stopped and resumed transient collapsed
     # its time step instead.
     def readings(self, channel, plan):
         """Settled OUT and OUT_CH of one channel at the end of every (code, amps) slot."""
         self.hold()
-        bits = {bit: [(0, self._bit(plan[0][0], bit))] for bit in range(5)}
-        amps = [(0, plan[0][1])]
-        for index in range(1, len(plan)):
-            start = index * SLOT
-            for bit in range(5):
-                old, new = self._bit(plan[index - 1][0], bit), self._bit(plan[index][0], bit)
-                if old != new:
-                    bits[bit] += [(start, old), (start + EDGE, new)]
-            if plan[index][1] != plan[index - 1][1]:
-                amps += [(start, plan[index - 1][1]), (start + RAMP, plan[index][1])]
-        for bit, points in bits.items():
-            self._pwl(f"vtrim{channel}_{bit}", points + [(len(plan) * SLOT + 1, points[-1][1])])
-        self._pwl(f"iin{channel}", amps + [(len(plan) * SLOT + 1, amps[-1][1])])
-
+        self._plan(channel, plan)
         outch = f"xcol.xch{channel}.outch"
-        self.session.command("delete all")
-        self.session.command(f"save out {outch}")
-        self.session.command(f"tran 1u {len(plan) * SLOT:.12g} 0 {SLOT / 15:.6g}")
-        time = self.session.vector("time")
-        out, sense = self.session.vector("out"), self.session.vector(outch)
+        time, waves = self.transient(["out", outch], len(plan) * SLOT, 1e-6, SLOT / 15)
 
         results = []
         try:
             for index in range(len(plan)):
                 end = (index + 1) * SLOT
-                settled = at(time, out, end)
-                moving = settled - at(time, out, end - CHECK)
+                settled = at(time, waves["out"], end)
+                moving = settled - at(time, waves["out"], end - CHECK)
                 if abs(moving) > SETTLED:
                     raise SpiceError(f"OUT still moved {moving * 1e6:.1f} uV over the last "
                                      f"{CHECK * 1e6:.0f} us of slot {index} {plan[index]}")
-                results.append((settled, at(time, sense, end)))
+                results.append((settled, at(time, waves[outch], end)))
         except MeasureError as error:
             raise SpiceError(f"the transient cannot be read: {error}") from None
         return results
-
-    def _bit(self, code, bit):
-        return self.vdd * (code >> bit & 1)
 
 
 class Meter:
@@ -193,10 +214,10 @@ class Meter:
         self.ahead = ahead
         self.readings = {}
 
-    def read(self, codes, size, zero=False):
-        """Readings at these codes, at +size and -size (and zero), in one transient."""
-        levels = (size, 0.0, -size) if zero else (size, -size)
-        plan = [(code, amps) for code in codes for amps in levels]
+    def read(self, codes, size, zero=()):
+        """Readings at these codes, at +size and -size (and zero at the codes in zero), in one
+        transient."""
+        plan = slots(codes, size, zero)
         try:
             results = self.column.readings(self.channel, plan)
         except SpiceError as error:
@@ -207,8 +228,7 @@ class Meter:
     def reading(self, code, current):
         key = (code, round(current * 1e12))
         if key not in self.readings:
-            codes = range(code, min(code + self.ahead, CODES - 1) + 1)
-            self.read(codes, abs(current) or 0.2e-6, zero=current == 0)
+            self.read(window(code, self.ahead), abs(current) or 0.2e-6, [code] if current == 0 else [])
         return self.readings[key]
 
     def __call__(self, code, current):
@@ -216,6 +236,35 @@ class Meter:
 
     def outch(self, code, current):
         return self.reading(code, current)[1]
+
+
+def slots(codes, size, zero=()):
+    """(code, amps) slots at +size and -size for every code, and at zero for those in zero.
+    The current's order turns at every other code, so that a code changes alone."""
+    plan = []
+    for index, code in enumerate(codes):
+        levels = (size, 0.0, -size) if code in zero else (size, -size)
+        plan += [(code, amps) for amps in (levels if index % 2 == 0 else levels[::-1])]
+    return plan
+
+
+def window(code, count):
+    return range(code, min(code + count, CODES - 1) + 1)
+
+
+def resample(time, values, step):
+    """(instant, value) pairs every step from the start to the end of a run, interpolated."""
+    if len(time) < 2 or len(time) != len(values):
+        raise MeasureError(f"{len(time)} times against {len(values)} values")
+    points, index = [], 1
+    for number in range(int((time[-1] - time[0]) / step * (1 + 1e-9)) + 1):
+        instant = time[0] + number * step
+        while index < len(time) - 1 and time[index] < instant:
+            index += 1
+        t0, t1 = time[index - 1], time[index]
+        share = min(max((instant - t0) / (t1 - t0), 0.0), 1.0)
+        points.append((instant, values[index - 1] + (values[index] - values[index - 1]) * share))
+    return points
 
 
 def transimpedance_error(meter, code, amps, ohms, at_outch=False):

@@ -1,6 +1,9 @@
-from lerpot.benches.column import CHANNELS, EDGE, Column, Meter, figure, run
+import csv
+from pathlib import Path
+
+from lerpot.benches.column import CHANNELS, EDGE, Column, Meter, environment, figure, resample, run
 from lerpot.measure import at, mean_after
-from lerpot.trim import NOMINAL_CODE, trim
+from lerpot.trim import NOMINAL_CODE, TRIM_CURRENTS, trim
 
 SLOT = 1.5625e-6
 OVERLAP = 20e-9
@@ -8,6 +11,7 @@ READ_AT = 1.2e-6
 FRAMES = 2
 INPUTS = (0.8e-6, -0.4e-6, 0.2e-6, -0.6e-6)
 FULL_SCALE = 1.0
+PLOT_STEP = 5e-9
 
 
 def row_waveform(channel):
@@ -37,7 +41,9 @@ def main():
     codes = []
     for channel in range(CHANNELS):
         column.row(channel)
-        codes.append(trim(Meter(column, channel), 1e6).code)
+        meter = Meter(column, channel)
+        meter.read([NOMINAL_CODE], TRIM_CURRENTS[0])
+        codes.append(trim(meter, 1e6).code)
     for channel, code in enumerate(codes):
         column.code(channel, code)
         figure(f"code{channel}", code)
@@ -51,12 +57,11 @@ def main():
     for channel in range(CHANNELS):
         column.waveform(f"row{channel}", row_waveform(channel))
     stop = FRAMES * CHANNELS * SLOT
-    column.session.command("delete all")
-    column.session.command("save out vdd#branch")
-    column.session.command(f"tran 2n {stop:.6g} 0 5n")
-    time = column.session.vector("time")
-    out = column.session.vector("out")
-    supply = column.session.vector("vdd#branch")
+
+    # The time step is limited to 20 ns. A 5 ns limit read the same errors to 1e-5 % FS at tt
+    # with 1.9 times the points and 1.3 times the run time.
+    time, waves = column.transient(["out", "vdd#branch"], stop, 2e-9, 20e-9)
+    out, supply = waves["out"], waves["vdd#branch"]
 
     for frame in range(FRAMES):
         for channel, amps in enumerate(INPUTS):
@@ -66,6 +71,13 @@ def main():
 
     # SUPPLY CURRENT, SECOND FRAME
     figure("idd_ua", -1e6 * mean_after(time, supply, CHANNELS * SLOT))
+
+    # OUT FOR THE DATASHEET
+    with open(Path(environment("SIGNOFF_DIR")) / "out.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["time_s", "out_v"])
+        writer.writerows((f"{instant:.4e}", f"{volts:.6f}")
+                         for instant, volts in resample(time, out, PLOT_STEP))
 
 
 if __name__ == "__main__":

@@ -5,11 +5,12 @@ from lerpot.benches.column import START, Column, environment, run
 from lerpot.spice import SpiceError
 from lerpot.trim import NOMINAL_CODE, TRIM_CURRENTS
 
-# The drawn channel names a leaf's net x1_n where the schematic has x1.n. Its op-amp and
-# column half are written both ways, and ngspice ignores a nodeset on a net it lacks.
-# The gain logic and channel 0's trim nets are left out because the benches change them
-# between transients. Device-internal nodes go too.
-SKIPPED = ("#", ".dt", "@", "trim0_", "xch0.trimb", "gain", "gsel", "xdec.")
+# The drawn channel names a leaf's net x1_n where the schematic has x1.n. Its op-amp is
+# written both ways, and ngspice ignores a nodeset on a net it lacks. The gain logic, the
+# trim nets, the row selects and the channels' column halves are left out because the
+# benches change them between transients. A transient that started against one of their
+# nodesets fell back to gmin stepping. Device-internal nodes go too.
+SKIPPED = ("#", ".dt", "@", "trim", "gain", "gsel", "xdec.", "xmux")
 CHANNEL_LEAVES = ("xamp", "xmux")
 CORNERS = ("tt", "ss", "ff")
 
@@ -24,7 +25,7 @@ def kept(name):
     if len(parts) > 3 and parts[0] == "xcol" and parts[1].startswith("xch"):
         if parts[2] not in CHANNEL_LEAVES or len(parts) > 4:
             return False
-    return name != "time" and not any(mark in name for mark in SKIPPED)
+    return name != "time" and not name.startswith("row") and not any(mark in name for mark in SKIPPED)
 
 
 def spellings(name):

@@ -1,6 +1,8 @@
+import csv
 import os
+from pathlib import Path
 
-from lerpot.benches.column import CODES, Column, Meter, figure, run, transimpedance_error
+from lerpot.benches.column import CODES, Column, Meter, environment, figure, run, transimpedance_error
 from lerpot.measure import largest_step
 from lerpot.trim import NOMINAL_CODE, trim
 
@@ -14,18 +16,20 @@ def sweep(meter):
     for first in range(0, CODES, 8):
         meter.read(range(first, first + 8), 0.2e-6)
     ohms = [1e6 * (1 + transimpedance_error(meter, code, 0.2e-6, 1e6)) for code in range(CODES)]
+    with open(Path(environment("SIGNOFF_DIR")) / "sweep.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code", "ohms_1m"])
+        writer.writerows((code, f"{value:.2f}") for code, value in enumerate(ohms))
     step, monotonic = largest_step(ohms, 1e6, SWEEP)
     figure("step_max_pct", 100 * step)
     figure("monotonic", int(monotonic))
 
 
 def main():
-    column = Column("trim.ngspice.log")
+    column = Column("trim.ngspice.log", single=True)
     column.temperature(27)
     column.row(CHANNEL)
     column.gain(1e6)
-    for channel in range(1, 4):
-        column.code(channel, NOMINAL_CODE)
 
     # The first sample of each corner reads every code, for the code sweep. The others read
     # only the codes that the procedure asks for and their neighbours.
@@ -35,7 +39,7 @@ def main():
 
     # OFFSET BEFORE TRIM
     # The procedure's first readings at code 16 come from the same transient.
-    meter.read(range(NOMINAL_CODE - 1, NOMINAL_CODE + 2), 0.2e-6, zero=True)
+    meter.read([NOMINAL_CODE], 0.2e-6, zero=[NOMINAL_CODE])
     figure("offset_mv", 1e3 * (meter(NOMINAL_CODE, 0.0) - column.vref))
 
     # TRIM AT 1 M

@@ -28,35 +28,13 @@ xch3 IN3 VREF ROW3 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0
 + TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 SN4 DN4 SP4 DP4 VBN VBP VDD VSS lerpot_channel
 
 * OFF ROWS
-* Their inputs rest at VREF and their row selects are held low.
-xoff0 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff1 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff2 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff3 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff4 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff5 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff6 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf
-xoff7 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff8 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff9 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff10 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff11 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff12 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff13 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf
-xoff14 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff15 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff16 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff17 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff18 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff19 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff20 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf
-xoff21 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff22 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff23 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff24 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff25 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff26 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
-xoff27 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf
+* Their inputs rest at VREF and their row selects are held low. Each section's seven
+* halves are one instance with m=7, which shares one mismatch draw among them. They only
+* load the lines, and it saves a quarter of the column's run time.
+xoff0 VREF VSS SN0 DN0 SP0 DP0 VBN VBP VDD VSS lerpot_muxhalf m=7
+xoff1 VREF VSS SN1 DN1 SP1 DP1 VBN VBP VDD VSS lerpot_muxhalf m=7
+xoff2 VREF VSS SN2 DN2 SP2 DP2 VBN VBP VDD VSS lerpot_muxhalf m=7
+xoff3 VREF VSS SN3 DN3 SP3 DP3 VBN VBP VDD VSS lerpot_muxhalf m=7
 
 * COLUMN LINES
 rsn0 SN0 SN1 70.5

@@ -92,8 +92,10 @@ let settled1 = 0
 let settled2 = 0
 let settled3 = 0
 let settledout = 0
+* The 100 k ramp is stepped at 0.5 us at most. With 2 us the supply ramp stopped on a
+* time step too small at tt once the off halves became m=7 instances.
 set stop = 150u
-set step = 2u
+set step = 0.5u
 foreach gain 100k 1m
   if $gain = 1m
     alterparam gainbits = 1

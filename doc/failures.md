@@ -91,6 +91,36 @@ figure here is from the schematic: from a block's own testbench while it was bei
   solver, since KLU breaks .noise). The power-up deck needs a 10 Gohm shunt, because with
   1 Tohm its supply ramp stopped on a time step too small at ss.
 
+- **Sign-off took 66 minutes, against 30.** The 60 trim runs took 30 minutes of the run and
+  the function bench 22 to 26 minutes a corner, most of it in new operating points of the
+  whole column. The trim and drift benches now read channel 0 on a column whose three idle
+  channels are their off mux halves and measured gate loads (lerpot_column_single), and their
+  figures agree with the whole column within 2e-5%. Each transient reads fewer codes, the
+  plus and minus readings of neighbouring codes alternate so that half of the code changes
+  come alone, and the saved operating points leave out the row, trim and mux-half nets, which
+  had pushed every transient away from code 16 or row 0 back to gmin stepping. The column's
+  28 off halves are four instances with m=7. At tt a trim sample fell from 1.5 to 0.3
+  minutes and the function bench from 17 to 9.
+- **Four channels read in one transient was slower.** Stepping the row selects through the
+  four channels at each slot's end stopped on a time step too small at the first row change.
+  With breakpoints before each change it ran, but each change cost about 250 time points and
+  kicked OUT_CH by about 130 mV. One slot with four row changes took 148 s against about 7 s
+  for a slot of the sequential bench, so the function bench trims the channels one after
+  another.
+- **Coarser steps did not pay.** Trim-pin edges of 1 us instead of 10 ns gave more points at a
+  code change (155 against 120). A slot step limit of 100 us instead of 40 us saved 9% of
+  the points but read 1 uV of interpolation error in the 100 us settling check, which allows
+  5 uV.
+- **ff still falls back to gmin stepping on the whole column.** About 60 s a transient, even
+  at row 0 and code 16, and no subset of the saved nets avoided it. The one-channel column
+  converges from the same file in 1 to 5 s. At ss the function bench's two-frame transient
+  (0 C, codes 10, currents on) falls back too.
+
+- **The power-up ramp stopped at tt.** After the column's off halves became m=7 instances,
+  the 100 k power-up transient stopped on a time step too small at 14 us, at node vdd, in
+  the clean-clone CI run of fa11c9c. Its largest step is now 0.5 us instead of 2 us, and the
+  rows were met at tt, ss and ff (`signoff sim` runs).
+
 ## Faults
 
 - **The first model fault gave the row no value.** Its build remade every netlist, so the

@@ -63,12 +63,15 @@ Front-End for FSCV Recordings of Dopamine* (Sections II-A to II-C) to this PDK. 
 ## Results
 
 The column figures below come from the sign-off run that `.ci/run` made on a clean clone of
-commit dcddb30, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
+commit 6e2a197, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
 70 C, fast passives). Every column bench simulates the drawn channel as extracted (Magic's
 capacitance, with each transistor's fingers joined), while the column buffer, bias, decoder and
-off mux halves stay schematic, with estimated wire loads. The column buffer's own bench holds no
-channel and is all schematic. Trim rows take 20 mismatch samples a corner at 27 C. Worst means
-nearest the limit.
+off mux halves stay schematic, with estimated wire loads. The trim and drift benches read
+channel 0 on a column whose three idle channels are their off mux halves and their measured
+gate loads (`cir/lerpot_column_single.spice`), which gave the whole column's figures within
+2e-5%. The column buffer's own bench holds no channel and is all schematic. Trim rows take 20
+mismatch samples a corner at 27 C. Worst means nearest the limit. The datasheet
+(`doc/datasheet.md`) gives every row with its typical value, and the curves.
 
 | Figure | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -82,18 +85,20 @@ nearest the limit.
 | Channel loop phase margin alone, 100 k | at least 50 deg | 115.4 deg | ff | extracted | met |
 | Column buffer phase margin, low, middle and high input, 10 pF | at least 45 deg | 58.0 deg | ff, low input | schematic | met |
 | Nonlinearity over +-5 uA at 100 k | at most 0.5% FS | 0.0088% FS | ss | extracted | met |
-| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.045 mV | ff | extracted | met |
-| Column supply current | at most 400 uA | 326.1 uA | tt | extracted | met |
+| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.046 mV | ff | extracted | met |
+| Column supply current | at most 400 uA | 326.2 uA | tt | extracted | met |
 | Trimmed, multiplexed channel error, typical | at most 2% FS | 0.099% FS | tt | extracted | met |
 | Trimmed, multiplexed channel error, every corner | at most 3% FS | 0.63% FS | ss | extracted | met |
-| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0019 / 0.0012 mV | tt / ff | extracted | met |
-| Model against transistors | +-1% | not built | | | open |
+| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0021 / 0.0011 mV | ss / ff | extracted | met |
+| Model against transistors, codes 0, 15, 16, 31 at 100 k and 1 M | +-1% | -0.025% | ff | model against extracted | met |
 | Adjacent-channel isolation, 625 Hz, 1 M | at least 80 dB | 75.2 dB | ss | extracted | stretch, missed |
 | Trimmed gain drift from 27 C, 100 k / 1 M | +-1% | +0.99% / +0.99% | ss at 70 C | extracted | stretch, met |
 
 The channel loop row comes from the channel's own configuration in the same run, which also
-passed DRC, LVS and the planted layout fault. The power-up rows were added after that run and
-come from `signoff sim` runs of commit 0017922 on a clean clone, at the same three corners.
+passed DRC, LVS and the planted layout fault. Both planted circuit faults were caught in the
+same run: a trim element drawn at half its length in the unit's schematic moved the model row
+out of its limit, and the column buffer's Miller capacitors drawn at 13.1 um instead of
+31.1 um took its phase margin below 45 deg.
 
 The isolation row misses because the aggressor's current returns through the ramp source,
 taken as 50 ohm since no cited document gives its output resistance. The 20 uV that it puts on
@@ -135,10 +140,10 @@ Run the Python tests alone:
 
     make test
 
-The `.ci/run` of commit dcddb30 on a clean clone took 66 minutes on 8 cores, with other
-simulations sharing the machine for part of it, against the 30 minutes that CI aims at. The
-sign-off run of the column took 65 of them, and the 60 trim runs on the extracted channel
-about 30. The miss is listed in `signoff/pending`.
+The `.ci/run` of commit 6e2a197 on a clean clone took 25 minutes on 8 cores, against the
+30 minutes that CI aims at. The column's rows took 19 minutes of it and its planted faults 5.
+The longest single run is the function bench at ff, which trims all four channels on the
+whole column.
 
 Other targets:
 
@@ -235,7 +240,7 @@ cross it on vertical tracks at fixed x.
 | DRC (the PDK's KLayout deck), LVS (Magic and netgen) | 0 errors, match |
 
 These figures come from the extracted layout, in the channel configuration's sign-off run of
-the same clean-clone CI run (commit dcddb30).
+the same clean-clone CI run (commit 6e2a197).
 
 The string sets the width. Its ten units have their 73.7 k bases drawn as two halves of
 214.14 um each, on 22 rows at a 4 um pitch: unit k sits on rows k and 21 - k, so every unit and

@@ -266,6 +266,16 @@ keeps every extracted capacitor. The column benches simulate that netlist. One t
 tt took 77 s of CPU time on it against 164 s on Magic's netlist, with the trimmed errors within
 0.001% of each other (`signoff sim` runs outside CI).
 
+## Release
+
+`signoff run --release` was run on each configuration as the last step, on a clean clone of
+commit 07c5911 with its build made from source (`make netlists layout extracted`). Both
+printed SIGNOFF PASS and exited 0. The channel passed lock, DRC, LVS, pex, its phase margin
+row and its planted layout fault. The column passed lock, all 21 rows at tt, ss and ff and
+both planted circuit faults, and printed the adjacent-channel isolation as a missed stretch
+row (75.17 dB at ss, against 80 dB), which gates no release.
+
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
+Everything not met is listed in `signoff/pending`, which CI prints. Only the isolation
+stretch row stands there, with its reason.

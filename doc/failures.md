@@ -121,6 +121,14 @@ figure here is from the schematic: from a block's own testbench while it was bei
   the clean-clone CI run of fa11c9c. Its largest step is now 0.5 us instead of 2 us, and the
   rows were met at tt, ss and ff (`signoff sim` runs).
 
+- **Adjacent-channel isolation stays near 75 dB, against the 80 dB stretch row.** The
+  aggressor's current returns through the shared RE and the 50 ohm taken for the ramp
+  source, and the victim's double layer (340 k at 625 Hz) turns the 20 uV on RE into 59 pA.
+  Three runs at tt on the schematic separate the paths: the shared RE alone gave 76.6 dB, the
+  neighbours' wire coupling alone 92.1 dB, and both with a 10 ohm source 85.3 dB. The column
+  cannot reach 80 dB with a 50 ohm source, since the loss is outside it. A source of about
+  25 ohm or less at 625 Hz is set down for the later on-chip ramp generator.
+
 ## Faults
 
 - **The first model fault gave the row no value.** Its build remade every netlist, so the

@@ -2,6 +2,8 @@ import re
 import sys
 from collections import OrderedDict
 
+from lerpot.spice import joined
+
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -16,17 +18,6 @@ def number(text):
     if not found:
         raise FingerError(f"not a size: {text!r}")
     return float(found.group(1)) * SCALE[found.group(2)]
-
-
-def joined(lines):
-    """Continuation lines folded into the line they continue."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip("\n"))
-    return out
 
 
 def merge(text):

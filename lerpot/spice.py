@@ -9,6 +9,17 @@ class SpiceError(RuntimeError):
     pass
 
 
+def joined(lines):
+    """Netlist lines with each continuation line folded into the line it continues."""
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.rstrip("\n"))
+    return out
+
+
 # Lines that void a run
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters|ngspice exited", re.I)

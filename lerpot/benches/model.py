@@ -4,15 +4,13 @@ import re
 import sys
 from pathlib import Path
 
-from lerpot.benches.column import ROOT, environment, figure, run
+from lerpot.benches.column import GAINS, ROOT, environment, figure, run
 from lerpot.measure import MeasureError
-from lerpot.model import Channel, ModelError, load
-from lerpot.spice import Session, SpiceError
+from lerpot.model import SWITCHES, Channel, ModelError, load
+from lerpot.spice import Session, SpiceError, joined
+from lerpot.trim import CODES
 
-CODES = 32
-SWITCHES = 5                  # TGs in series in a unit at every code
 CHECKS = {100e3: 2e-6, 1e6: 0.2e-6}     # input current each way, as the trim bench uses
-GAIN_PINS = {100e3: (0, 0), 1e6: (1, 1)}
 LOOP_GAIN = 100e3             # the op-amp's load in its loop run
 LOOP_CODE = 16
 SOURCE_OHMS = 1e3             # logic pins, VREF and IREF
@@ -44,15 +42,10 @@ def spice_number(text):
 
 def subckt(text, name):
     """Ports and element lines of one .subckt, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
     ports, body = None, []
-    for line in lines:
+    for line in joined(line.strip() for line in text.splitlines()):
+        if not line:
+            continue
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
@@ -203,7 +196,7 @@ class Bench:
             self.level(f"trim{bit}", code >> bit & 1)
 
     def gain(self, ohms):
-        high1, high0 = GAIN_PINS[ohms]
+        high1, high0 = GAINS[ohms]
         self.level("gain1", high1)
         self.level("gain0", high0)
 

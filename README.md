@@ -69,7 +69,7 @@ capacitance, with each transistor's fingers joined), while the column buffer, bi
 off mux halves stay schematic, with estimated wire loads. The trim and drift benches read
 channel 0 on a column whose three idle channels are their off mux halves and their measured
 gate loads (`cir/lerpot_column_single.spice`), which gave the whole column's figures within
-2e-5%. The column buffer's own bench holds no channel and is all schematic. Trim rows take 20
+2e-5% in `signoff sim` runs outside CI at tt, ss and ff on the extracted channel. The column buffer's own bench holds no channel and is all schematic. Trim rows take 20
 mismatch samples a corner at 27 C. Worst means nearest the limit. The datasheet
 (`doc/datasheet.md`) gives every row with its typical value, and the curves.
 
@@ -185,9 +185,10 @@ column buffer, and compares the transimpedance at codes 0, 15, 16 and 31, at 100
 with the model's (the model row, +-1%). It also prints the model's bandwidth, noise, offset
 and trim code, which the datasheet sets beside the transistor benches' figures.
 
-The model leaves out the column buffer and the channel's junction leakage, so its offset at
-ff falls about 0.2 mV short of the transistors', and its noise is that of OUT_CH, below the
-noise row's figure at OUT.
+The model leaves out the column buffer and the channel's junction leakage. In the clean-clone
+CI run of 6e2a197 its offset at ff fell 0.19 mV short of the extracted channel's (-0.21
+against -0.40 mV), and its noise at 1 M, that of OUT_CH, read 24.2 pA rms at tt against the
+noise row's 30.6 pA at OUT on the column with the extracted channel.
 
 ## Electrode model
 

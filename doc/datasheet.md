@@ -206,9 +206,10 @@ covers 10 Hz to 5 kHz.
 
 ## Layout
 
-The channel cell is 594.5 um by 100 um (59,450 um2) and abuts its neighbours at a 100 um row
-pitch. The units' bases form a common-centroid array with a dummy at each end, the op-amp's
+The channel cell is 594.5 um by 100 um (59,450 um2, from the extracted layout in the channel
+configuration's part of the clean-clone CI run of 6e2a197) and abuts its neighbours at a
+100 um row pitch. The units' bases form a common-centroid array with a dummy at each end, the op-amp's
 input pair is interdigitated ABBA with dummies, and Cf lies in MIM over the string. DRC and LVS
-are clean in the channel configuration's sign-off run.
+are clean in that run.
 
 ![Channel layout](channel_layout.png)

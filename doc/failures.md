@@ -99,10 +99,12 @@ figure here is from the schematic: from a block's own testbench while it was bei
   plus and minus readings of neighbouring codes alternate so that half of the code changes
   come alone, and the saved operating points leave out the row, trim and mux-half nets, which
   had pushed every transient away from code 16 or row 0 back to gmin stepping. The column's
-  28 off halves are four instances with m=7. At tt a trim sample fell from 1.5 to 0.3
-  minutes and the function bench from 17 to 9.
+  28 off halves are four instances with m=7. In `signoff sim` runs outside CI on the
+  extracted channel, a trim sample at tt fell from 1.5 to 0.3 minutes and the function bench
+  from 17 to 9, and the clean-clone CI run of 6e2a197 took 25 minutes.
 - **Four channels read in one transient was slower.** Stepping the row selects through the
-  four channels at each slot's end stopped on a time step too small at the first row change.
+  four channels at each slot's end (`signoff sim` runs at tt outside CI, extracted channel)
+  stopped on a time step too small at the first row change.
   With breakpoints before each change it ran, but each change cost about 250 time points and
   kicked OUT_CH by about 130 mV. One slot with four row changes took 148 s against about 7 s
   for a slot of the sequential bench, so the function bench trims the channels one after

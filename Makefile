@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lerpot_opamp lerpot_cf lerpot_unit lerpot_taps lerpot_trimdrv \
           lerpot_gaindec lerpot_muxhalf lerpot_colbuf lerpot_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := trim noise loop colbuf linearity mux function crosstalk drift
+BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
 .PHONY: all netlists typ corners trim start test check layout extracted layout-plot voltammogram plots datasheet crossings clean
 all: netlists
@@ -32,9 +32,9 @@ build/netlist/lerpot_channel.spice: cir/lerpot_channel.spice $(CHANNEL_LEAVES:%=
 	cat $(CHANNEL_LEAVES:%=build/netlist/%.spice) >> $@
 
 # SIMULATION
-typ: netlists
+typ: netlists extracted
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/signoff/typ_$$bench || exit 1; \
 	done
 
 corners: netlists
@@ -72,20 +72,30 @@ build/crossings/%.txt: netlists
 	  mv $@.part $@; echo "== $$bench at $$corner"; cat $@; exit $$status
 
 # TESTS
-test:
+# The layout tests read the built channel.
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # CONTINUOUS INTEGRATION
-# Every configuration in signoff/ is run whole. Open rows are printed from signoff/pending.
+# Every configuration in signoff/ is run whole, all of them at once, each into its own log.
+# The logs are printed in turn once every run has ended. Open rows come from signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlists layout extracted test
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	@mkdir -p build/check
+	@runs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started"; \
+	  signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	failed=""; for run in $$runs; do \
+	  wait $${run%%:*} || failed="$$failed $${run#*:}"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # LAYOUT
 # The kit's PCells load only inside the KLayout application, with the kit's technology path.

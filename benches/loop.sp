@@ -122,5 +122,26 @@ foreach gain 100k 200k 500k 1m
 
   print bw_{$gain}_khz
 end
+
+* LOW SERIES RESISTANCE AT 100 K
+* A tenth of Rs, and a dummy cell with almost none, take away the lead that the
+* electrode gives near the crossover. The crossover then lies near 160 kHz, so the
+* sweep starts at 10 kHz, where the loop gain is still above 20 dB.
+alter vgain1 dc = 0
+alter vgain0 dc = 0
+alter @vref[acmag] = 1
+alter @iin[acmag] = 0
+foreach rs 320 10
+  alter r.xel0.rsol = $rs
+  ac dec 40 10k 100meg
+  let loop_gain = v(in0) / (v(vref_pin) - v(in0))
+  let loop_db = db(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac fc_rs{$rs}_hz when loop_db = 0 fall = 1
+  meas ac phase_rs{$rs}_deg find loop_phase at = fc_rs{$rs}_hz
+  let pm_100k_rs{$rs}_deg = 180 + phase_rs{$rs}_deg
+  let fc_100k_rs{$rs}_khz = fc_rs{$rs}_hz / 1000
+  print pm_100k_rs{$rs}_deg fc_100k_rs{$rs}_khz
+end
 .endc
 .end

@@ -18,7 +18,7 @@ rvref reference vref 1k
 
 * ELECTRODES
 * Steady currents of +1, -1, +1 and -1 uA at 1 M put neighbouring outputs
-* near VREF - 1 V and VREF + 1 V.
+* near VREF - 1 V and VREF + 1 V, and are scaled below to make it exactly so.
 vramp ramp 0 {vdd/2}
 rramp ramp re 10
 xel0 in0 re randles
@@ -78,16 +78,30 @@ xcol vdd 0 vref iref in0 in1 in2 in3 gain1 gain0
 cout out 0 10p
 
 .control
-save out vdd
+save out vdd xcol.xch0.outch xcol.xch1.outch
 let settled0 = 0
 let settled1 = 0
 let settled2 = 0
 let settled3 = 0
+let scale = 1
+
+* STEP OF 2 V
+* The transimpedance at code 16 follows the corner's sheet resistance, so the
+* input currents are scaled to put neighbouring outputs 2 V apart.
+op
+let const.scale = 2 / (v(xcol.xch1.outch) - v(xcol.xch0.outch))
+let amps = 1e-6 * scale
+alter iin0 dc = $&amps
+alter iin1 dc = $&amps
+alter iin2 dc = $&amps
+alter iin3 dc = $&amps
 
 * SETTLED OUTPUTS
 * One operating point with each row alone on. The vectors made above live in
 * the const plot, so they outlast each analysis.
 op
+let step_v = v(xcol.xch1.outch) - v(xcol.xch0.outch)
+print step_v
 let const.settled0 = v(out)
 let supply = v(vdd)
 set high = $&supply

@@ -82,6 +82,27 @@ def number(value):
     return f"{value:.4g}"
 
 
+def typical(found):
+    """Median at tt. A row read at several conditions (temperatures, supplies) gets a median
+    for each, since one median across them would describe none."""
+    groups = {}
+    for corner, where, value in found:
+        if corner == "tt":
+            condition = " ".join(word for word in where.split()[1:] if "=" in word)
+            groups.setdefault(condition, []).append(value)
+    if not groups:
+        return "none at tt"
+    if len(groups) == 1:
+        return number(statistics.median(next(iter(groups.values()))))
+    return ", ".join(f"{number(statistics.median(values))} ({condition})"
+                     for condition, values in sorted(groups.items(), key=lambda item: _order(item[0])))
+
+
+def _order(condition):
+    numbers = re.findall(r"-?\d+(?:\.\d+)?", condition)
+    return [float(value) for value in numbers]
+
+
 def characteristics(spec_rows, measured):
     lines = ["| Parameter | Limit | Typical | Worst | At | Unit | Source |",
              "|---|---|---|---|---|---|---|"]
@@ -95,10 +116,8 @@ def characteristics(spec_rows, measured):
             lines.append(f"| {about} | {limit_text(row)} | not measured | | | "
                          f"{row.get('unit', '')} | |")
             continue
-        typical = [value for corner, _, value in found if corner == "tt"]
         worst = min(found, key=lambda item: margin(row, item[2]))
-        lines.append(f"| {about} | {limit_text(row)} | "
-                     f"{number(statistics.median(typical)) if typical else 'none at tt'} | "
+        lines.append(f"| {about} | {limit_text(row)} | {typical(found)} | "
                      f"{number(worst[2])} | {worst[1]} | {row.get('unit', '')} | "
                      f"{SOURCES.get(bench, DEFAULT_SOURCE)} |")
     return lines

@@ -44,3 +44,11 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(DatasheetError, match="cannot read"):
         values(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_is_given_for_each_temperature(tmp_path, order):
+    lines = ["gain,tt temp=0,-0.5,%,extracted", "gain,tt temp=70,0.9,%,extracted",
+             "gain,ss temp=70,1.2,%,extracted"]
+    line = characteristics([ROW], table(tmp_path, lines[::order]))[2]
+    assert line.split(" | ")[2] == "-0.5 (temp=0), 0.9 (temp=70)"

@@ -1,5 +1,6 @@
 import functools
 import importlib.util
+import math
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -76,6 +77,38 @@ def base_halves(path):
     return centres
 
 
+def trim_strips(path):
+    """Centres and lengths of the rppd bodies shorter than a base half, in um."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    region = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
+    strips = []
+    for polygon in region.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        length = max(box.width(), box.height())
+        if length < channel.HALF_LENGTH - 0.01:
+            strips.append((box.center().x, box.center().y, length))
+    return strips
+
+
+def trim_centroids(strips):
+    """Each unit's trim elements, found in its own slot column, as a length-weighted centroid."""
+    centroids, errors = {}, []
+    for unit in channel.HALF_ROWS:
+        x0, y0, _ = channel.unit_origin(unit)
+        mine = [(x, y, length) for x, y, length in strips
+                if x0 <= x < x0 + channel.COLUMN_WIDTH and y0 <= y < y0 + channel.TIER_Y[1] - channel.TIER_Y[0]]
+        if len(mine) != len(channel.STRIPS):
+            errors.append(f"unit {unit}: {len(mine)} trim strips in its slot column, not {len(channel.STRIPS)}")
+            continue
+        total = sum(length for *_, length in mine)
+        centroids[unit] = (sum(x * length for x, _, length in mine) / total,
+                           sum(y * length for _, y, length in mine) / total)
+    return centroids, errors
+
+
 @functools.cache
 def drawn():
     assert GDS.exists(), f"{GDS.relative_to(ROOT)} is missing; build it with 'make layout'"
@@ -117,3 +150,22 @@ def test_missing_half_is_caught():
     table = {unit: (unit, 21 - unit) for unit in range(1, 11)}
     bodies = drawn_like(table, (0, 21))[1:]
     assert any("holds 0 base halves" in error for error in check(table, (0, 21), bodies))
+
+
+# The trim elements sit in the switch band, outside the common centroid. Unit 1's lie about
+# 84 um from the mean of all of them, which the README states.
+def test_trim_elements_in_their_unit_columns():
+    centroids, errors = trim_centroids(trim_strips(GDS))
+    assert not errors, "\n".join(errors)
+    mean_x = sum(x for x, _ in centroids.values()) / len(centroids)
+    mean_y = sum(y for _, y in centroids.values()) / len(centroids)
+    off = math.hypot(centroids[1][0] - mean_x, centroids[1][1] - mean_y)
+    assert 80 < off < 90
+
+
+def test_trim_strip_missing_from_a_unit_is_caught():
+    centroids, _ = trim_centroids(trim_strips(GDS))
+    strips = [strip for strip in trim_strips(GDS)
+              if not (abs(strip[0] - centroids[3][0]) < channel.COLUMN_WIDTH / 2 and strip[1] < channel.TIER_Y[1])]
+    _, errors = trim_centroids(strips)
+    assert any(error.startswith("unit 3:") for error in errors)

@@ -124,6 +124,15 @@ class Column:
     def temperature(self, celsius):
         self.session.command(f"option temp={celsius:g}")
 
+    def supply(self, volts):
+        """VDD, with VREF, RE and every high pin following it."""
+        self.session.command(f"alter vdd dc = {volts:.6g}")
+        self.session.command(f"alter vref dc = {volts / 2:.6g}")
+        self.session.command(f"alter vre dc = {volts / 2:.6g}")
+        self.levels = {pin: volts if value else 0.0 for pin, value in self.levels.items()}
+        self.vdd = volts
+        self.vref = volts / 2
+
     # WAVEFORMS
     def _pwl(self, source, points):
         text = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)

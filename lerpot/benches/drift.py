@@ -4,6 +4,9 @@ from lerpot.trim import NOMINAL_CODE, TRIM_CURRENTS, transimpedance, trim
 
 CHANNEL = 0
 CHECKS = {100e3: 2e-6, 1e6: 0.2e-6}
+LABELS = {100e3: "100k", 1e6: "1m"}
+TRIM_SUPPLY = 3.3       # the datasheet's trim condition, with 27 C
+SUPPLIES = (3.0, 3.6)
 
 
 def errors(column, code, gains):
@@ -18,29 +21,46 @@ def errors(column, code, gains):
             for ohms in gains}
 
 
+def read(column, code, volts, celsius):
+    column.supply(volts)
+    column.temperature(celsius)
+    return errors(column, code, list(CHECKS))
+
+
 def main():
     column = Column("drift.ngspice.log", single=True)
     column.row(CHANNEL)
+    own_supply = column.vdd
 
-    # TRIM AT 27 C
-    # The 1 M check at 27 C is read from the trim's own transient.
+    # TRIM ONCE, AT 27 C AND 3.3 V
+    # The 1 M check is read from the trim's own transient.
+    column.supply(TRIM_SUPPLY)
     column.temperature(27)
     column.gain(1e6)
     meter = Meter(column, CHANNEL)
     meter.read([NOMINAL_CODE], TRIM_CURRENTS[0])
     code = trim(meter, 1e6).code
     figure("code", code)
-    reference = {1e6: transimpedance_error(meter, code, CHECKS[1e6], 1e6)}
-    reference.update(errors(column, code, [100e3]))
+    trimmed = {1e6: transimpedance_error(meter, code, CHECKS[1e6], 1e6)}
+    trimmed.update(errors(column, code, [100e3]))
 
-    # BOTH GAINS AT THE RUN'S TEMPERATURE
-    column.temperature(column.temp)
-    corner = errors(column, code, [1e6, 100e3])
+    # 27 C AT THE CORNER'S OWN SUPPLY
+    reference = trimmed if own_supply == TRIM_SUPPLY else read(column, code, own_supply, 27)
 
-    for ohms in CHECKS:
-        label = "1m" if ohms == 1e6 else "100k"
-        drift = (1 + corner[ohms]) / (1 + reference[ohms]) - 1
+    # THE SAME DIE AT THE RUN'S TEMPERATURE
+    readings = {volts: read(column, code, volts, column.temp)
+                for volts in sorted({own_supply, *SUPPLIES})}
+
+    for ohms, label in LABELS.items():
+        error = readings[own_supply][ohms]
+        drift = (1 + error) / (1 + reference[ohms]) - 1
         figure(f"drift_{label}_pct", 100 * drift)
+        figure(f"error_{label}_pct", 100 * error)
+        figure(f"tc_{label}_ppm_per_k", 1e6 * drift / (column.temp - 27))
+        low, high = (readings[volts][ohms] for volts in SUPPLIES)
+        figure(f"supply_{label}_pct_per_v", 100 * (high - low) / (SUPPLIES[1] - SUPPLIES[0]))
+        for volts in SUPPLIES:
+            figure(f"once_{label}_pct", 100 * readings[volts][ohms])
 
 
 if __name__ == "__main__":

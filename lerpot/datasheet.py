@@ -15,9 +15,9 @@ CORNERS = ("tt", "ss", "ff")
 SOURCES = {"colbuf": "schematic", "model": "model against extracted"}
 DEFAULT_SOURCE = "extracted channel"
 MODEL_FIGURES = [
-    ("model_bw_100k_khz", "bw_100k", "Closed-loop bandwidth, 100 kOhm", "kHz"),
-    ("model_bw_1m_khz", "bw_1m", "Closed-loop bandwidth, 1 MOhm", "kHz"),
-    ("model_noise_pa", "noise", "Input-referred noise, 10 Hz to 5 kHz, 1 MOhm", "pA rms"),
+    ("bw_100k_khz", "Closed-loop bandwidth, 100 kOhm", "kHz"),
+    ("bw_1m_khz", "Closed-loop bandwidth, 1 MOhm", "kHz"),
+    ("noise_pa", "Input-referred noise, 10 Hz to 5 kHz, 1 MOhm", "pA rms"),
 ]
 
 
@@ -132,18 +132,22 @@ def printed(log, name):
     found = re.findall(rf"^{name} = (\S+)$", text, re.M)
     if len(found) != 1:
         raise DatasheetError(f"{log}: {name} printed {len(found)} times, not once")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{log}: {name} = {found[0]} is no number") from None
 
 
-def model_against_transistors(folder, measured):
+def model_against_transistors(folder):
+    """The model bench prints each figure twice, from the model and from its own run of the
+    drawn channel."""
     lines = ["| Figure | Corner | Model | Transistors | Unit |", "|---|---|---|---|---|"]
-    for figure, row, about, unit in MODEL_FIGURES:
+    for figure, about, unit in MODEL_FIGURES:
         for corner in CORNERS:
-            model = printed(folder / "spec" / "model" / corner / "command.log", figure)
-            transistors = [value for at, _, value in measured.get(row, []) if at == corner]
-            if len(transistors) != 1:
-                raise DatasheetError(f"{row} has {len(transistors)} values at {corner}, not one")
-            lines.append(f"| {about} | {corner} | {number(model)} | {number(transistors[0])} | {unit} |")
+            log = folder / "spec" / "model" / corner / "command.log"
+            model = printed(log, f"model_{figure}")
+            transistors = printed(log, f"channel_{figure}")
+            lines.append(f"| {about} | {corner} | {number(model)} | {number(transistors)} | {unit} |")
     return lines
 
 
@@ -160,9 +164,9 @@ def main(arguments):
              f"Figures from {run}. Typical is the median at tt; worst is the value "
              "nearest its limit, or the largest where the row has none.", ""]
     block += characteristics(rows(), measured)
-    block += ["", "The model's own figures, beside the transistor benches' at the same corner "
-              "(model from the block runs, transistors on the extracted channel):", ""]
-    block += model_against_transistors(folder, measured)
+    block += ["", "The model's own figures, beside those of the model bench's run of the extracted "
+              "channel with the schematic buffer, both read at OUT (model from the block runs):", ""]
+    block += model_against_transistors(folder)
     block += ["", END]
     head, rest = text.split(BEGIN)
     tail = rest.split(END)[1]

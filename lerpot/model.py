@@ -25,6 +25,7 @@ class Parameters:
     unit_ohms: list          # one unit at codes 0 to 31
     poly_ohms: float         # the unit's base bodies alone
     switch_ohms: float       # one TG of the unit
+    unit_farads: float       # one unit to its bodies and gates, at code 16
     force_ohms: float
     sense_ohms: float
     a0: float
@@ -34,6 +35,8 @@ class Parameters:
     noise_freq_hz: list
     en_v: list
     in_a: list
+    buffer_freq_hz: list
+    buffer_en_v: list        # column buffer as a follower, input-referred
     cf_farads: float
     rs: float
     cdl: float
@@ -80,16 +83,20 @@ def load(path):
     taps = data.get("taps")
     opamp = data.get("opamp")
     electrode = data.get("electrode")
+    buffer = data.get("buffer")
     corner = data.get("corner")
     if not isinstance(corner, str) or not corner:
         raise ModelError(f"{where}: no corner")
-    for name, table in (("unit", unit), ("taps", taps), ("opamp", opamp), ("electrode", electrode)):
+    for name, table in (("unit", unit), ("taps", taps), ("opamp", opamp), ("buffer", buffer),
+                        ("electrode", electrode)):
         if not isinstance(table, dict):
             raise ModelError(f"{where}: no {name} section")
 
     freq = _numbers(opamp, "noise_freq_hz", where + " opamp")
-    if any(high <= low for low, high in zip(freq, freq[1:])):
-        raise ModelError(f"{where} opamp: noise_freq_hz does not rise")
+    buffer_freq = _numbers(buffer, "noise_freq_hz", where + " buffer")
+    for name, values in (("opamp", freq), ("buffer", buffer_freq)):
+        if any(high <= low for low, high in zip(values, values[1:])):
+            raise ModelError(f"{where} {name}: noise_freq_hz does not rise")
     parameters = Parameters(
         corner=corner,
         vdd=_number(data, "vdd", where),
@@ -97,6 +104,7 @@ def load(path):
         unit_ohms=_numbers(unit, "ohms", where + " unit", length=CODES),
         poly_ohms=_number(unit, "poly_ohms", where + " unit"),
         switch_ohms=_number(unit, "switch_ohms", where + " unit"),
+        unit_farads=_number(unit, "farads", where + " unit"),
         force_ohms=_number(taps, "force_ohms", where + " taps"),
         sense_ohms=_number(taps, "sense_ohms", where + " taps"),
         a0=_number(opamp, "a0", where + " opamp"),
@@ -106,6 +114,8 @@ def load(path):
         noise_freq_hz=freq,
         en_v=_numbers(opamp, "en_v", where + " opamp", length=len(freq)),
         in_a=_numbers(opamp, "in_a", where + " opamp", length=len(freq), positive=False),
+        buffer_freq_hz=buffer_freq,
+        buffer_en_v=_numbers(buffer, "en_v", where + " buffer", length=len(buffer_freq)),
         cf_farads=_number(data, "cf_farads", where),
         rs=_number(electrode, "rs", where + " electrode"),
         cdl=_number(electrode, "cdl", where + " electrode"),
@@ -120,7 +130,8 @@ def load(path):
 
 
 class Channel:
-    """One channel at one corner: string, op-amp, Cf, Kelvin taps and the Randles electrode."""
+    """One channel at one corner: string, op-amp, Cf, Kelvin taps, the Randles electrode, and
+    the column buffer's noise."""
 
     def __init__(self, parameters):
         self.p = parameters
@@ -139,6 +150,21 @@ class Channel:
             raise ModelError(f"no gain of {gain:g} ohm")
         return UNITS[gain] * self.unit_ohms(code)
 
+    def string_admittances(self, gain, code, s):
+        """The string as a uniform RC line: the short-circuit admittance at either end, and the
+        current that reaches one end per volt on the other."""
+        ohms = self.string_ohms(gain, code)
+        gamma = np.sqrt(np.asarray(s, dtype=complex) * ohms * UNITS[gain] * self.p.unit_farads)
+
+        # Series forms near DC, where the closed forms lose their digits. The closed forms are
+        # written with exp(-2 gamma), which cannot overflow.
+        small = np.abs(gamma) < 1e-3
+        safe = np.where(small, 1.0, gamma)
+        decay = np.exp(-2 * safe)
+        own = np.where(small, 1 + gamma ** 2 / 3, safe * (1 + decay) / (1 - decay))
+        through = np.where(small, 1 - gamma ** 2 / 6, 2 * safe * np.exp(-safe) / (1 - decay))
+        return own / ohms, through / ohms
+
     # LOOP
     def opamp_gain(self, s):
         pole1 = 2 * math.pi * self.p.gbw_hz / self.p.a0
@@ -150,13 +176,14 @@ class Channel:
         return 1 / (p.rs + p.rct / (1 + s * p.rct * p.cdl))
 
     def _response(self, gain, code, s):
-        # The string and the force TG carry the current from IN to O. The sense TG carries
-        # none, so OUT_CH is the tap voltage.
-        string = self.string_ohms(gain, code)
-        g_string = 1 / (string + self.p.force_ohms)
+        # The force TG drives the tap end of the string from O. The sense TG carries no
+        # current, so OUT_CH is the tap voltage, here per volt on IN and negated.
+        own, through = self.string_admittances(gain, code, s)
+        force = 1 / self.p.force_ohms
         a = self.opamp_gain(s)
-        feedback = g_string + s * self.p.cf_farads
-        return (string * g_string * (1 + a) - 1) / (self.electrode_admittance(s) + (1 + a) * feedback)
+        tap = (a * force - through) / (force + own)
+        load = self.electrode_admittance(s) + (1 + a) * s * self.p.cf_farads + own + through * tap
+        return tap / load
 
     def response(self, gain, code, freq):
         return self._response(gain, code, 2j * math.pi * np.asarray(freq, dtype=float))
@@ -193,19 +220,27 @@ class Channel:
         current = np.interp(log_freq, table, self.p.in_a)
         return en, current
 
+    def _buffer_noise(self, freq):
+        log_freq = np.log(np.asarray(freq, dtype=float))
+        table = np.log(self.p.buffer_freq_hz)
+        return np.exp(np.interp(log_freq, table, np.log(self.p.buffer_en_v)))
+
     def noise_density(self, gain, code, freq):
-        """Input-referred A/rtHz: string, electrode, and the op-amp's voltage and current noise."""
+        """Input-referred A/rtHz at OUT: string, electrode, the op-amp's voltage and current
+        noise, and the column buffer's voltage noise through the transimpedance."""
         freq = np.asarray(freq, dtype=float)
         s = 2j * math.pi * freq
         four_kt = 4 * BOLTZMANN * (self.p.temp + KELVIN)
-        string = self.string_ohms(gain, code) + self.p.force_ohms
+        string, _ = self.string_admittances(gain, code, s)
         electrode = self.electrode_admittance(s)
-        across = electrode + 1 / string + s * self.p.cf_farads
+        across = electrode + string + s * self.p.cf_farads
         en, current = self._opamp_noise(freq)
-        return np.sqrt(four_kt / string
+        buffer = self._buffer_noise(freq) / np.abs(self.response(gain, code, freq))
+        return np.sqrt(four_kt * string.real
                        + four_kt * electrode.real
                        + (en * np.abs(across)) ** 2
-                       + current ** 2)
+                       + current ** 2
+                       + buffer ** 2)
 
     def noise_rms(self, gain, code, low=10.0, high=5e3):
         freq = np.logspace(math.log10(low), math.log10(high), 2001)
@@ -224,7 +259,8 @@ class Channel:
 
     # WAVEFORMS
     def output(self, gain, code, current, rate, seed=None):
-        """OUT_CH - VREF for a periodic record of input current sampled at rate."""
+        """OUT_CH - VREF for a periodic record of input current sampled at rate. A seed adds
+        the noise, the column buffer's included, as read at OUT."""
         current = np.asarray(current, dtype=float)
         count = current.size
         freq = np.fft.rfftfreq(count, 1 / rate)

@@ -1,6 +1,6 @@
 import pytest
 
-from lerpot.datasheet import DatasheetError, characteristics, values
+from lerpot.datasheet import DatasheetError, characteristics, printed, values
 
 ROW = {"name": "gain", "figure": "trim.error_1m_pct", "min": -1.5, "max": 1.5, "unit": "%",
        "about": "Gain error"}
@@ -52,3 +52,30 @@ def test_typical_is_given_for_each_temperature(tmp_path, order):
              "gain,ss temp=70,1.2,%,extracted"]
     line = characteristics([ROW], table(tmp_path, lines[::order]))[2]
     assert line.split(" | ")[2] == "-0.5 (temp=0), 0.9 (temp=70)"
+
+
+def test_printed_figure_is_read_once(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model_noise_pa = 31.1\nchannel_noise_pa = 30.5\nnoise_diff_pct = 2.0\n")
+    assert printed(log, "model_noise_pa") == 31.1
+    assert printed(log, "channel_noise_pa") == 30.5
+
+
+@pytest.mark.parametrize("text", ["model_noise_pa = 31.1\nmodel_noise_pa = 30.5\n", "other = 1\n", ""])
+def test_printed_figure_missing_or_twice_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(DatasheetError, match="model_noise_pa printed"):
+        printed(log, "model_noise_pa")
+
+
+def test_printed_figure_without_log_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read"):
+        printed(tmp_path / "none.log", "model_noise_pa")
+
+
+def test_printed_figure_garbled_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model_noise_pa = nan-ish\n")
+    with pytest.raises(DatasheetError, match="no number"):
+        printed(log, "model_noise_pa")

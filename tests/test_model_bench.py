@@ -1,12 +1,10 @@
-import cmath
 import math
 import random
 
 import pytest
 
-from lerpot.benches.model import (at_frequency, base_elements, second_pole, spice_number, subckt,
-                                  subckt_parameters, transimpedance, two_point_ohms,
-                                  unity_crossing)
+from lerpot.benches.model import (base_elements, spice_number, subckt, subckt_parameters,
+                                  transimpedance, two_point_ohms, two_pole_fit)
 from lerpot.measure import MeasureError
 
 ELECTRODE = """* a bench electrode
@@ -49,7 +47,7 @@ def unit_lines():
                                          ("10M", 10e-3), ("1e3", 1e3), ("2.5uF", 2.5e-6),
                                          ("-4.7e-1", -0.47), (".5p", 0.5e-12)])
 def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "k3", "1..2", "{rs}", "3.2 k"])
@@ -129,36 +127,41 @@ def two_poles(a0, gbw, p2, freq):
 FREQ = [10 ** (exponent / 20) for exponent in range(-40, 181)]
 
 
-def test_unity_crossing_of_one_pole():
-    gain = [abs(value) for value in two_poles(1e4, 2e6, 1e15, FREQ)]
-    assert unity_crossing(FREQ, gain) == pytest.approx(2e6, rel=0.002)
+@pytest.mark.parametrize("gbw, p2", [(5.7e6, 14e6), (5.7e6, 2.7e6), (3e6, 30e6)])
+def test_two_pole_fit_finds_gbw_and_second_pole(gbw, p2):
+    assert two_pole_fit(FREQ, two_poles(3e4, gbw, p2, FREQ), 3e4) == pytest.approx((gbw, p2),
+                                                                                    rel=1e-6)
 
 
-def test_gain_that_never_falls_through_one_fails():
-    with pytest.raises(MeasureError, match="never falls"):
-        unity_crossing(FREQ, [2.0] * len(FREQ))
+def test_two_pole_fit_reads_the_band_alone():
+    # Outside 1 kHz to 1 MHz the gain is doubled and a third pole sits at 3 MHz
+    gain = two_poles(3e4, 5.7e6, 14e6, FREQ)
+    gain = [value if 1e3 <= f <= 1e6 else 2 * value / (1 + 1j * f / 3e6)
+            for f, value in zip(FREQ, gain)]
+    assert two_pole_fit(FREQ, gain, 3e4) == pytest.approx((5.7e6, 14e6), rel=1e-6)
 
 
-def test_second_pole_from_the_phase_at_crossover():
-    gain = two_poles(3e4, 3e6, 4e6, FREQ)
-    magnitude = [abs(value) for value in gain]
-    phase = [math.degrees(cmath.phase(value)) for value in gain]
-    crossing = unity_crossing(FREQ, magnitude)
-    p2 = second_pole(crossing, at_frequency(FREQ, phase, crossing), 3e4)
-    assert p2 == pytest.approx(4e6, rel=0.01)
+def test_unity_crossing_is_not_the_gbw():
+    # With p2 under the GBW the gain falls through 1 near 3.5 MHz, well short of 5.7 MHz
+    gain = two_poles(3e4, 5.7e6, 2.7e6, FREQ)
+    crossing = next(f for f, value in zip(FREQ, gain) if abs(value) < 1)
+    assert crossing < 4e6
+    assert two_pole_fit(FREQ, gain, 3e4)[0] == pytest.approx(5.7e6, rel=1e-6)
 
 
-def test_second_pole_at_45_degrees_beyond_the_first():
-    lag = math.degrees(math.atan(3e4)) + 45
-    assert second_pole(3e6, -lag, 3e4) == pytest.approx(3e6, rel=1e-9)
+def test_inverted_gain_or_a_zero_fails():
+    gain = two_poles(3e4, 5.7e6, 14e6, FREQ)
+    with pytest.raises(MeasureError, match="no two real poles"):
+        two_pole_fit(FREQ, [-value for value in gain], 3e4)
+    with pytest.raises(MeasureError, match="no two real poles"):
+        two_pole_fit(FREQ, [value * (1 + 1j * f / 1e5) for f, value in zip(FREQ, gain)], 3e4)
 
 
-def test_phase_lag_under_one_pole_fails():
-    with pytest.raises(MeasureError, match="no second pole"):
-        second_pole(3e6, -80.0, 3e4)
-
-
-def test_log_interpolation_and_outside_the_sweep():
-    assert at_frequency([1e3, 1e5], [0.0, 2.0], 1e4) == pytest.approx(1.0)
-    with pytest.raises(MeasureError, match="outside"):
-        at_frequency([1e3, 1e5], [0.0, 2.0], 1e6)
+def test_garbled_open_loop_fails():
+    gain = two_poles(3e4, 5.7e6, 14e6, FREQ)
+    with pytest.raises(MeasureError, match="do not match"):
+        two_pole_fit(FREQ, gain[:-1], 3e4)
+    with pytest.raises(MeasureError, match="fewer than 3 points"):
+        two_pole_fit(FREQ, gain, 3e4, band=(1e3, 1.1e3))
+    with pytest.raises(MeasureError, match="not a finite, nonzero gain"):
+        two_pole_fit(FREQ, [0.0 if f == 1e4 else value for f, value in zip(FREQ, gain)], 3e4)

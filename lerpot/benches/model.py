@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lerpot.benches.column import GAINS, ROOT, environment, figure, run
 from lerpot.measure import MeasureError
 from lerpot.model import SWITCHES, Channel, ModelError, load
@@ -11,6 +13,7 @@ from lerpot.spice import Session, SpiceError, joined
 from lerpot.trim import CODES
 
 CHECKS = {100e3: 2e-6, 1e6: 0.2e-6}     # input current each way, as the trim bench uses
+BANDWIDTHS = (100e3, 1e6)
 LOOP_GAIN = 100e3             # the op-amp's load in its loop run
 LOOP_CODE = 16
 SOURCE_OHMS = 1e3             # logic pins, VREF and IREF
@@ -18,6 +21,7 @@ IREF = 10e-6
 TEST_VOLTS = 20e-3            # each way across a unit or a TG
 CF_HZ = 1e3
 LOOP_HZ = (0.01, 1e9)
+FIT_HZ = (1e3, 1e6)           # a decade round the closed-loop corners, 9 kHz to 75 kHz
 NOISE_HZ = (1.0, 1e6)
 ELEMENTARY_CHARGE = 1.602176634e-19
 TRIM_PINS = [f"trim{bit}" for bit in range(4, -1, -1)]
@@ -129,38 +133,34 @@ def two_point_ohms(volts, amps):
     return ohms
 
 
-def unity_crossing(freq, magnitude):
-    """First frequency where a gain falls through 1, interpolated on log scales."""
-    if len(freq) != len(magnitude) or len(freq) < 2:
+def two_pole_fit(freq, gain, a0, band=FIT_HZ):
+    """GBW and second pole of a0 / ((1 + s/p1)(1 + s/p2)) fitted to an open loop over a band.
+
+    a0 / A - 1 = s (1/p1 + 1/p2) + s^2 / (p1 p2) is linear in its two coefficients, which a
+    least-squares fit weighted to the relative error of A finds."""
+    if len(freq) != len(gain):
         raise MeasureError("the gain and its frequencies do not match")
-    for index in range(1, len(freq)):
-        high, low = magnitude[index - 1], magnitude[index]
-        if high >= 1 > low and low > 0:
-            start, stop = math.log(freq[index - 1]), math.log(freq[index])
-            share = math.log(high) / (math.log(high) - math.log(low))
-            return math.exp(start + share * (stop - start))
-    raise MeasureError("the open-loop gain never falls through 1")
+    low, high = band
+    points = [(value, complex(point)) for value, point in zip(freq, gain) if low <= value <= high]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than 3 points of the open loop from {low:g} to {high:g} Hz")
+    s = np.array([2j * math.pi * value for value, _ in points])
+    gain = np.array([point for _, point in points])
+    if not np.all(np.isfinite(gain) & (gain != 0)):
+        raise MeasureError("the open loop is not a finite, nonzero gain over the fitted band")
 
-
-def at_frequency(freq, values, target):
-    """A value interpolated on a log frequency scale."""
-    for index in range(1, len(freq)):
-        if freq[index - 1] <= target <= freq[index]:
-            start, stop = math.log(freq[index - 1]), math.log(freq[index])
-            share = (math.log(target) - start) / (stop - start)
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise MeasureError(f"{target:g} Hz is outside the sweep")
-
-
-def second_pole(gbw, phase_deg, a0):
-    """The second pole of a two-pole gain from its phase at the unity-gain frequency.
-
-    The first pole sits at gbw / a0 and takes atan(a0) of the lag."""
-    beyond = -phase_deg - math.degrees(math.atan(a0))
-    if not beyond > 0:
-        raise MeasureError(f"the phase at {gbw:.4g} Hz is {phase_deg:.1f} deg, which leaves no "
-                           "second pole")
-    return gbw / math.tan(math.radians(beyond))
+    ratio = a0 / gain
+    weight = 1 / np.abs(ratio)
+    terms = np.column_stack([s * weight, s ** 2 * weight])
+    target = (ratio - 1) * weight
+    (first, second), *_ = np.linalg.lstsq(np.vstack([terms.real, terms.imag]),
+                                          np.concatenate([target.real, target.imag]), rcond=None)
+    discriminant = first * first - 4 * second
+    if not (first > 0 and second > 0 and discriminant > 0):
+        raise MeasureError(f"the open loop from {low:g} to {high:g} Hz has no two real poles")
+    root = math.sqrt(discriminant)
+    pole1, pole2 = 2 / (first + root), (first + root) / (2 * second)
+    return a0 * pole1 / (2 * math.pi), pole2 / (2 * math.pi)
 
 
 # BENCH
@@ -246,13 +246,14 @@ class Bench:
         return cell, [fixture[body.lower()] for body in bodies], len(bases)
 
     def blocks(self):
-        """Unit, base, taps and Cf, each held at VREF by its own sources."""
+        """Unit, base, taps and Cf, each held at VREF by its own sources. Both ends of the unit
+        swing together in the AC run, so its current is its capacitance alone."""
         base, bodies, count = self.base_cell()
         unit = "xunit a b " + " ".join(TRIM_PINS + TRIMB_PINS) + " vdd 0 lerpot_unit"
         parts = [f"vdd vdd 0 {self.vdd}",
                  "* TRIM PINS AND DRIVERS", *self.pins(TRIM_PINS),
                  "xdrv " + " ".join(TRIM_PINS + TRIMB_PINS) + " vdd 0 lerpot_trimdrv",
-                 "* UNIT", f"va a 0 {self.vref}", f"vb b 0 {self.vref}", unit,
+                 "* UNIT", f"va a 0 dc {self.vref} ac 1", f"vb b 0 dc {self.vref} ac 1", unit,
                  f"* BASE BODIES, {count} IN SERIES", *base,
                  f"vc c 0 {self.vref}", f"vd d 0 {self.vref}",
                  "xbase c d " + " ".join(bodies) + " lerpot_unit_base",
@@ -274,6 +275,18 @@ class Bench:
             f"rfol follower_source follower_in {SOURCE_OHMS} noisy=0",
             "xamp follower_in follower_out follower_out vbp vbn vdd 0 lerpot_opamp"]
         self.load("follower", parts)
+
+    def buffer(self):
+        """The column buffer as a follower: one mux half with its row on, and the shared half."""
+        parts = self.supply() + [
+            "* FOLLOWER",
+            f"vbuf buffer_source 0 dc {self.vref} ac 1",
+            f"rbuf buffer_source buffer_in {SOURCE_OHMS} noisy=0",
+            *self.pins(["row"], high=("row",)),
+            "xhalf buffer_in row sn dn sp dp vbn vbp vdd 0 lerpot_muxhalf",
+            "xbuf sn dn sp dp out vbn vbp vbnc vbpc vdd 0 lerpot_colbuf",
+            "cout out 0 10p"]
+        self.load("buffer", parts)
 
     def opamp(self):
         """The op-amp loaded as in the channel at 100 k, code 16.
@@ -311,7 +324,7 @@ class Bench:
             f"rref vref_source vref {SOURCE_OHMS}",
             f"vre re 0 {self.vref}",
             "xel in re randles",
-            "iin 0 in dc 0",
+            "iin 0 in dc 0 ac 1",
             "* LOGIC PINS", *self.pins(["gain1", "gain0", "row", "trim4"], high=("row",)),
             "vtrimlow trimlow_source 0 0",
             *(f"r{pin} trimlow_source {pin} {SOURCE_OHMS}" for pin in TRIM_PINS[1:]),
@@ -321,7 +334,7 @@ class Bench:
             "+ " + " ".join(TRIM_PINS) + " sn dn sp dp vbn vbp vdd 0 lerpot_channel",
             "xbuf sn dn sp dp out vbn vbp vbnc vbpc vdd 0 lerpot_colbuf",
             "cout out 0 10p",
-            # KLU more than halves the operating points. This deck runs no .noise.
+            # KLU more than halves the operating points. The .noise run turns it off.
             ".option klu"]
         self.load("channel", parts)
 
@@ -340,34 +353,48 @@ class Bench:
         taps = {"force_ohms": self.resistance("vo", "o"),
                 "sense_ohms": self.resistance("vsense", "outch")}
 
+        self.code(LOOP_CODE)
         self.session.command(f"ac lin 1 {CF_HZ:g} {CF_HZ:g}")
         self.session.command(f"let cf_farads = imag(i(vco)) / (2 * pi * {CF_HZ:g})")
+        self.session.command(f"let unit_farads = -imag(i(va) + i(vb)) / (2 * pi * {CF_HZ:g})")
         cf = self.session.value("cf_farads")
-        if not cf > 0:
-            raise MeasureError(f"Cf reads {cf:.4g} F")
-        unit = {"ohms": ohms, "poly_ohms": poly, "switch_ohms": (ohms[0] - poly) / SWITCHES}
+        farads = self.session.value("unit_farads")
+        for name, value in (("Cf", cf), ("the unit's capacitance", farads)):
+            if not value > 0:
+                raise MeasureError(f"{name} reads {value:.4g} F")
+        unit = {"ohms": ohms, "poly_ohms": poly, "switch_ohms": (ohms[0] - poly) / SWITCHES,
+                "farads": farads}
         return unit, taps, cf
 
-    def noise_runs(self):
-        self.follower()
-        self.session.command("op")
-        gate_amps = abs(self.session.value("vfol#branch"))
-
+    def input_noise(self, output, source):
+        """A follower's input-referred noise spectrum."""
         start, stop = NOISE_HZ
-        self.session.command(f"noise v(follower_out) vfol dec 10 {start:g} {stop:g}")
+        self.session.command(f"noise v({output}) {source} dec 10 {start:g} {stop:g}")
         # The spectra sit in the plot before the integrated noise, whose name counts on
         # across the session's circuits.
         self.session.command("setplot previous")
         freq = self.session.vector("frequency")
         en = self.session.vector("inoise_spectrum")
         if len(freq) != len(en) or not all(value > 0 for value in en):
-            raise MeasureError("the follower's input noise is not a positive spectrum")
+            raise MeasureError(f"the input noise at {output} is not a positive spectrum")
         if any(high <= low for low, high in zip(freq, freq[1:])):
             raise MeasureError("the noise frequencies do not rise")
+        return freq, en
+
+    def noise_runs(self):
+        self.follower()
+        self.session.command("op")
+        gate_amps = abs(self.session.value("vfol#branch"))
+        freq, en = self.input_noise("follower_out", "vfol")
 
         # The input pair's gates draw only leakage. Its shot noise stands for the current noise.
         shot = math.sqrt(2 * ELEMENTARY_CHARGE * gate_amps)
         return freq, en, [shot] * len(freq)
+
+    def buffer_runs(self):
+        self.buffer()
+        freq, en = self.input_noise("out", "vbuf")
+        return {"noise_freq_hz": freq, "en_v": en}
 
     def loop_runs(self):
         """Open-loop gain of the op-amp with its channel load, and its systematic offset."""
@@ -381,22 +408,24 @@ class Bench:
         start, stop = LOOP_HZ
         self.session.command(f"ac dec 20 {start:g} {stop:g}")
         self.session.command("let open_loop = v(o) / (v(vref) - v(inn))")
-        self.session.command("let open_mag = mag(open_loop)")
-        self.session.command("let open_phase = 180 / pi * cph(open_loop)")
+        self.session.command("let open_real = real(open_loop)")
+        self.session.command("let open_imag = imag(open_loop)")
         self.session.command("let hz = real(frequency)")
         freq = self.session.vector("hz")
-        magnitude = self.session.vector("open_mag")
-        phase = self.session.vector("open_phase")
-        if abs(phase[0]) > 1 or abs(magnitude[1] / magnitude[0] - 1) > 1e-3:
+        gain = [complex(real, imag) for real, imag in zip(self.session.vector("open_real"),
+                                                           self.session.vector("open_imag"))]
+        if len(gain) != len(freq) or len(gain) < 2:
+            raise MeasureError("the open loop and its frequencies do not match")
+        if abs(math.degrees(np.angle(gain[0]))) > 1 or abs(abs(gain[1]) / abs(gain[0]) - 1) > 1e-3:
             raise MeasureError(f"the open loop is not flat and in phase at {freq[0]:g} Hz")
-        a0 = magnitude[0]
-        gbw = unity_crossing(freq, magnitude)
-        p2 = second_pole(gbw, at_frequency(freq, phase, gbw), a0)
+        a0 = abs(gain[0])
+        gbw, p2 = two_pole_fit(freq, gain, a0)
         return {"a0": a0, "gbw_hz": gbw, "p2_hz": p2, "offset_v": offset}
 
     def block_runs(self):
         unit, taps, cf = self.unit_runs()
         freq, en, current = self.noise_runs()
+        buffer = self.buffer_runs()
         opamp = self.loop_runs()
         opamp.update({"noise_freq_hz": freq, "en_v": en, "in_a": current})
         randles = subckt_parameters((ROOT / "benches" / "randles.spice").read_text(), "randles")
@@ -405,7 +434,8 @@ class Bench:
         except KeyError as error:
             raise MeasureError(f"the Randles electrode has no parameter {error}") from None
         return {"corner": self.corner, "vdd": self.vdd, "temp": self.temp, "unit": unit,
-                "taps": taps, "opamp": opamp, "cf_farads": cf, "electrode": electrode}
+                "taps": taps, "opamp": opamp, "buffer": buffer, "cf_farads": cf,
+                "electrode": electrode}
 
     # TRANSISTOR RUN
     def channel_runs(self):
@@ -431,6 +461,37 @@ class Bench:
                 for low in (0, 1):
                     readings[(gain, 16 * high + 15 * low)] = outch[3 * low:3 * low + 3]
         return readings
+
+    def channel_response(self):
+        """Bandwidth at 100 k and 1 M and input-referred noise at 1 M, at code 16 and read at
+        OUT, with the loop and noise benches' sweeps and measures."""
+        # A 1 Tohm shunt on every node spares each operating point seconds of gmin stepping
+        # on the trim nodes that off switches leave alone. It comes after every DC reading.
+        self.session.command("option rshunt=1e12")
+        self.level("trim4", 1)
+        self.session.command("alter vtrimlow dc = 0")
+        self.session.command("save v(out)")
+        bandwidth = {}
+        for gain in BANDWIDTHS:
+            self.gain(gain)
+            name = f"{gain / 1e3:g}k"
+            # A command's meas takes at=10 without spaces. A failed one leaves no vector.
+            self.session.command("ac dec 40 10 1meg")
+            self.session.command("let z_db = db(v(out))")
+            self.session.command(f"meas ac z10_{name} find z_db at=10")
+            self.session.command(f"let z_limit = z10_{name} - 3")
+            self.session.command(f"meas ac f3db_{name} when z_db=z_limit fall=1")
+            bandwidth[gain] = self.session.value(f"f3db_{name}")
+
+        # KLU breaks .noise, so the noise run goes back to the default solver
+        self.gain(1e6)
+        self.session.command("delete all")
+        self.session.command("option sparse")
+        self.session.command("noise v(out) iin dec 50 10 5k")
+        noise = self.session.value("inoise_total")
+        if not noise > 0:
+            raise MeasureError(f"the channel's noise reads {noise:.4g} A")
+        return bandwidth, noise
 
 
 def transimpedance(outch, amps):
@@ -458,10 +519,17 @@ def main():
     figure("ohms_1m", measured[(1e6, 16)])
     figure("offset_mv", 1e3 * (readings[(1e6, 16)][1] - bench.vref))
 
+    # MODEL AGAINST THE LOOP AND NOISE BENCHES
+    bandwidth, noise = bench.channel_response()
+    pairs = [("bw_100k", "khz", model.bandwidth(100e3, 16) / 1e3, bandwidth[100e3] / 1e3),
+             ("bw_1m", "khz", model.bandwidth(1e6, 16) / 1e3, bandwidth[1e6] / 1e3),
+             ("noise", "pa", model.noise_rms(1e6, 16) * 1e12, noise * 1e12)]
+    for name, unit, predicted, transistors in pairs:
+        figure(f"model_{name}_{unit}", predicted)
+        figure(f"channel_{name}_{unit}", transistors)
+        figure(f"{name}_diff_pct", 100 * (predicted / transistors - 1))
+
     # MODEL FIGURES
-    figure("model_bw_100k_khz", model.bandwidth(100e3, 16) / 1e3)
-    figure("model_bw_1m_khz", model.bandwidth(1e6, 16) / 1e3)
-    figure("model_noise_pa", model.noise_rms(1e6, 16) * 1e12)
     figure("model_offset_mv", model.offset(1e6, 16) * 1e3)
     figure("model_code", model.trim(1e6))
 

@@ -171,24 +171,29 @@ solution of the column took about 30 s of gmin stepping. The files are generated
 `lerpot/model.py` holds one channel at one corner. The transimpedance is the string's n units
 at the code, each the base and five switch resistances plus the steps of the bits that are
 set, less the loop's error from the op-amp's gain. The closed-loop response follows from the
-string, Cf, the op-amp's gain with two poles and the electrode's admittance on IN. The
-input-referred noise density adds the string's thermal noise, the electrode's, the op-amp's
-voltage noise across the electrode, the string and Cf, and its current noise. The offset is
-the op-amp's, raised by the string over the electrode's DC path. The product's trim procedure
-runs on the model as it does on the column.
+string as a uniform RC line with each unit's own capacitance, Cf, the op-amp's gain with two
+poles fitted from 1 kHz to 1 MHz, and the electrode's admittance on IN. The input-referred
+noise at OUT adds the string's thermal noise, the electrode's, the op-amp's voltage noise
+across the electrode, the string and Cf, its current noise, and the column buffer's voltage
+noise through the transimpedance. The offset is the op-amp's, raised by the string over the
+electrode's DC path. The product's trim procedure runs on the model as it does on the column.
 
 The parameters come from the model bench (`lerpot/benches/model.py`), which simulates the
-schematic leaves at the corner: one unit at all 32 codes and its base alone, the op-amp's open
-loop with its load in the channel and its noise as a follower, one force and one sense TG,
-and Cf. It then runs the drawn channel alone with the electrode, the bias, the decoder and the
-column buffer, and compares the transimpedance at codes 0, 15, 16 and 31, at 100 k and 1 M,
-with the model's (the model row, +-1%). It also prints the model's bandwidth, noise, offset
-and trim code, which the datasheet sets beside the transistor benches' figures.
+schematic leaves at the corner: one unit at all 32 codes, its base alone and its capacitance
+at code 16, the op-amp's open loop with its load in the channel and its noise as a follower,
+one force and one sense TG, Cf, and one mux half with the column buffer as a follower for
+its noise. It then runs the drawn channel alone with the electrode, the bias, the decoder and
+the column buffer, and compares the transimpedance at codes 0, 15, 16 and 31, at 100 k and
+1 M, with the model's (the model row, +-1%). The same run gives the channel's bandwidth at
+100 k and 1 M and its noise at 1 M at OUT, measured as the loop and noise benches measure
+them, and the bench prints the model's figures beside them.
 
-The model leaves out the column buffer and the channel's junction leakage. In the clean-clone
-CI run of 6e2a197 its offset at ff fell 0.19 mV short of the extracted channel's (-0.21
-against -0.40 mV), and its noise at 1 M, that of OUT_CH, read 24.2 pA rms at tt against the
-noise row's 30.6 pA at OUT on the column with the extracted channel.
+The fitted op-amp has a second pole of 2.5 to 2.9 MHz below its 5.5 to 5.7 MHz GBW, as the
+transistor op-amp has with its channel load (it crosses unity at 3.55 MHz with 44 deg of
+margin at tt). The loop's margin of about 115 deg comes from the electrode's Rs. In `signoff
+sim` runs of the model bench outside CI at tt, ss and ff, the model's bandwidths and noise lay
+within 2.1% of the drawn channel's. The model leaves out the channel's junction leakage and the
+buffer's offset, so its offset at ff reads about 0.2 mV short of the extracted channel's.
 
 ## Electrode model
 
@@ -238,7 +243,7 @@ cross it on vertical tracks at fixed x.
 | Area | 59,450 um2 (0.059 mm2), against 0.0176 mm2 for the published 0.35 um channel |
 | String region, amplifier region | 451 um, 143.5 um wide |
 | Devices extracted | 1,048 (929 transistors, 115 rppd, 4 cap_cmim) |
-| DRC (the PDK's KLayout deck), LVS (Magic and netgen) | 0 errors, match |
+| DRC (the PDK's KLayout deck, without density and antenna rules), LVS (Magic and netgen) | 0 errors, match |
 
 These figures come from the extracted layout, in the channel configuration's sign-off run of
 the same clean-clone CI run (commit 6e2a197).
@@ -260,6 +265,21 @@ of 100 TGs and the 25 pF of MIM that the electrode's 0.75 nF calls for set the a
 table and checks that each unit and each tap's sub-string has its centroid within one row of
 the array centre. No simulation sees where a resistor sits, so this test is the only check of
 the common centroid.
+
+The common centroid covers the base halves only. The trim elements (16 to 36% of a unit at
+codes 10 to 23) are placed in the switch band, each unit's in its own slot column beside the
+array, so they share no centroid. The same test finds every unit's nine trim strips in its
+column and measures where they lie. Unit 1's elements, which the 100 k gain alone uses, sit
+84 um from the mean of all ten units' elements and 148 um from the array centre, so a
+gradient of sheet resistance along the band moves the 100 k to 1 M ratio by up to about a
+third of the gradient across those 84 um.
+
+DRC runs the PDK's KLayout deck without its density and antenna rules. Density is a global
+rule for a finished chip, met by the chip's fill, and the channel is a cell inside a column.
+A run of the channel configuration's DRC with density on, outside CI, missed eight global
+density rules (Activ 12.8% against at least 35%, GatPoly 8.8% against 15%, Metal1 to Metal4
+3.3 to 8.6% against 35%, Metal5 30.0% against 35%, TopMetal2 0% against 25%). Antenna rules
+are not run by the sign-off at all, and no antenna check has been made.
 
 Magic extracts each finger as a transistor of its own. `make extracted` joins the parallel
 fingers of each transistor again (`lerpot/fingers.py`, width and junction areas summed) and

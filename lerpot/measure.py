@@ -52,3 +52,40 @@ def largest_step(ohms, nominal, codes):
     if not inside:
         raise MeasureError("no step lies inside the codes")
     return max(inside), all(step > 0 for step in steps)
+
+
+def _window(time, values, begin, end):
+    """(time, value) points from begin to end, each end interpolated."""
+    _check("time", time)
+    _check("values", values)
+    if end is None:
+        end = time[-1]
+    if end <= begin:
+        raise MeasureError(f"the window ends at {end:g} s, not after its start at {begin:g} s")
+    first, last = at(time, values, begin), at(time, values, end)
+    inside = [(t, v) for t, v in zip(time, values) if begin < t < end]
+    return [(begin, first)] + inside + [(end, last)]
+
+
+def excursion(time, values, begin, end=None):
+    """Largest departure from the value at begin, with its sign, from begin to end (or to the
+    end of the run)."""
+    points = _window(time, values, begin, end)
+    start = points[0][1]
+    return max((value - start for _, value in points), key=abs)
+
+
+def settling_time(time, values, begin, band):
+    """Time from begin until values stay within band of their last value."""
+    if not band > 0:
+        raise MeasureError(f"a band of {band:g} is not positive")
+    points = _window(time, values, begin, None)
+    final = points[-1][1]
+    outside = [index for index, (_, value) in enumerate(points) if abs(value - final) > band]
+    if not outside:
+        return 0.0
+    index = outside[-1]
+    (t0, v0), (t1, v1) = points[index], points[index + 1]
+    error0, error1 = v0 - final, v1 - final
+    edge = math.copysign(band, error0)
+    return t0 + (t1 - t0) * (error0 - edge) / (error0 - error1) - begin

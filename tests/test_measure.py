@@ -3,7 +3,8 @@ import math
 import pytest
 
 from lerpot.benches.function import row_waveform
-from lerpot.measure import MeasureError, at, largest_step, mean_after
+from lerpot.benches.modechange import TRIM_GAP, sequence, trim_steps
+from lerpot.measure import MeasureError, at, excursion, largest_step, mean_after, settling_time
 
 RAMP_TIME = [0.0, 1e-6, 2e-6, 3e-6]
 RAMP = [0.0, 1.0, 2.0, 3.0]
@@ -77,3 +78,91 @@ def test_rows_make_before_break():
     assert rise < 1.5625e-6 <= fall
     assert fall - rise == pytest.approx(30e-9)
     assert first[0] == (0, True) and second[0] == (0, False)
+
+
+# EXCURSION
+KICK_TIME = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+
+
+def test_excursion_keeps_the_larger_side_with_its_sign():
+    up_first = [1.65, 1.65, 1.692, 1.62, 1.65, 1.65]        # +42 mV, then -30 mV
+    down_first = [1.65, 1.65, 1.608, 1.68, 1.65, 1.65]      # -42 mV, then +30 mV
+    assert excursion(KICK_TIME, up_first, 1e-6) == pytest.approx(0.042)
+    assert excursion(KICK_TIME, down_first, 1e-6) == pytest.approx(-0.042)
+    late = [1.65, 1.65, 1.62, 1.692, 1.65, 1.65]            # -30 mV, then +42 mV
+    assert excursion(KICK_TIME, late, 1e-6) == pytest.approx(0.042)
+
+
+def test_excursion_counts_from_the_value_at_its_start():
+    values = [1.0, 1.1, 1.2, 1.3, 1.2, 1.1]
+    assert excursion(KICK_TIME, values, 0.5e-6) == pytest.approx(0.25)
+    assert excursion(KICK_TIME, values, 3.5e-6) == pytest.approx(-0.15)
+
+
+def test_excursion_stays_inside_its_window():
+    values = [1.0, 1.0, 1.5, 1.0, 1.1, 1.0]
+    assert excursion(KICK_TIME, values, 3e-6, 5e-6) == pytest.approx(0.1)
+    assert excursion(KICK_TIME, values, 0.0, 1.5e-6) == pytest.approx(0.25)
+
+
+def test_excursion_of_a_bad_waveform_fails():
+    with pytest.raises(MeasureError, match="empty"):
+        excursion([], [], 0.0)
+    with pytest.raises(MeasureError, match="not a finite number"):
+        excursion(KICK_TIME, [1.0, math.inf, 1.0, 1.0, 1.0, 1.0], 0.0)
+    with pytest.raises(MeasureError, match="outside the run"):
+        excursion(KICK_TIME, [1.0] * 6, -1e-6)
+    with pytest.raises(MeasureError, match="outside the run"):
+        excursion(KICK_TIME, [1.0] * 6, 0.0, 6e-6)
+    with pytest.raises(MeasureError, match="not after its start"):
+        excursion(KICK_TIME, [1.0] * 6, 3e-6, 2e-6)
+
+
+# SETTLING
+def test_settling_of_a_ramp():
+    # 0 to 10 mV over 10 us, then flat: within 1 mV of the end from 9 us on
+    time = [0.0, 10e-6, 50e-6]
+    rising = [0.0, 0.010, 0.010]
+    falling = [0.010, 0.0, 0.0]
+    assert settling_time(time, rising, 0.0, 1e-3) == pytest.approx(9e-6)
+    assert settling_time(time, falling, 0.0, 1e-3) == pytest.approx(9e-6)
+    assert settling_time(time, rising, 2e-6, 1e-3) == pytest.approx(7e-6)
+    assert settling_time(time, rising, 0.0, 2e-3) == pytest.approx(8e-6)
+
+
+def test_settling_ends_at_the_last_exit_from_the_band():
+    # +2 mV over, back inside, then 1.5 mV under until it crosses -1 mV at 8.333 us
+    time = [0.0, 5e-6, 6e-6, 8e-6, 9e-6, 20e-6]
+    values = [0.0, 0.012, 0.0105, 0.0085, 0.010, 0.010]
+    assert settling_time(time, values, 0.0, 1e-3) == pytest.approx(8e-6 + 1e-6 / 3)
+
+
+def test_a_settled_waveform_takes_no_time():
+    assert settling_time(KICK_TIME, [1.0, 1.0005, 1.0, 0.9995, 1.0, 1.0], 0.0, 1e-3) == 0.0
+
+
+def test_settling_of_a_bad_waveform_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        settling_time(KICK_TIME, [1.0] * 6, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="not a finite number"):
+        settling_time(KICK_TIME, [1.0, 1.0, math.nan, 1.0, 1.0, 1.0], 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="times against"):
+        settling_time(KICK_TIME, [1.0] * 5, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="not after its start"):
+        settling_time(KICK_TIME, [1.0] * 6, 5e-6, 1e-3)
+
+
+# TRIM SEQUENCE
+def test_trim_bits_change_one_at_a_time_from_the_top():
+    steps = trim_steps(16, 15)
+    assert [delay for delay, _ in steps] == [index * TRIM_GAP for index in range(5)]
+    assert [pins for _, pins in steps] == [{"trim0_4": False}, {"trim0_3": True}, {"trim0_2": True},
+                                           {"trim0_1": True}, {"trim0_0": True}]
+    assert trim_steps(20, 17) == [(0, {"trim0_2": False}), (TRIM_GAP, {"trim0_0": True})]
+    assert trim_steps(9, 9) == []
+
+
+def test_gain_pins_switch_together_ahead_of_the_trim():
+    assert sequence((1e6, 16), (100e3, 16)) == [(0, {"gain1": False, "gain0": False})]
+    assert sequence((200e3, 16), (500e3, 17)) == [(0, {"gain1": True, "gain0": False}),
+                                                  (TRIM_GAP, {"trim0_0": True})]

@@ -40,7 +40,7 @@ Front-End for FSCV Recordings of Dopamine* (Sections II-A to II-C) to this PDK. 
 | lerpot_unit | xschem | 73.7 k rppd base and five trim elements with series and bypass TGs |
 | lerpot_taps | xschem | four force TGs and four sense TGs |
 | lerpot_trimdrv | xschem | five inverters making TRIMB from TRIM |
-| lerpot_gaindec | xschem | GAIN1..0 to one-hot GSEL3..0 and GSELB3..0 |
+| lerpot_gaindec | xschem | GAIN1..0 to one-hot GSEL3..0 and GSELB3..0, with current-starved outputs that swing in about 2 us |
 | lerpot_muxhalf | xschem | a channel's non-inverting input devices, half tails and row switches |
 | lerpot_colbuf | xschem | shared inverting half, dummy row switches, summing stage, class-AB output |
 | lerpot_bias | xschem | IREF mirror making VBN, VBP and the cascode lines |

@@ -145,6 +145,166 @@ limit was eased.
      - None for the four-channel column. A 32-row column records the excess and its reason.
      - Later work.
 
+Third round
+-----------
+
+The signed-off column was read as a designer reads it at a design review, with short runs
+outside the project on the schematic channel and on the project's testbenches at added
+corners. The plan's additions (the drawn foot and column, the ramp generator, the controller
+and level shifters) were then read by one reviewer with only the requirements and the plan,
+by hand calculation. Findings whose part is not built yet say so in the last column. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The trim rows hold at 27 C at the corner's own supply, but the datasheet said 1.5% at
+       every corner. With slow transistors, fast passives and 3.0 V, a die trimmed at 27 C
+       read +1.64% at 70 C. The rppd body rises 0.8% from 27 C to 70 C, the five switches of a
+       unit rise 13 to 14%, and their gate drive is VDD/2, so a die trimmed at 3.3 V reads up
+       to 0.4% higher at 3.0 V. The datasheet's typical drift was the median of -0.52% and
+       +0.95%.
+     - serious
+     - The accuracy line names the trim's temperature and supply. A trim-once row: the drift
+       testbench trims at 27 C and 3.3 V, then reads the same die at 3.0 V and 3.6 V at 0 C
+       and 70 C, within 3%, which is the trim rows' 1.5%, 1.0% for temperature and 0.5% for
+       supply. The datasheet gives the temperature and supply coefficients and the drift for
+       each temperature.
+     - The drift testbench at tt, ss and ff, 0 C and 70 C (trim_once_100k, trim_once_1m,
+       drift_100k, drift_1m and the printed absolute errors and coefficients). A run outside
+       CI at the crossings ss_fastpassive and ff_cold_high.
+   * - DR13
+     - The noise testbench held RE with an ideal source and fed VREF through 1 k from an ideal
+       source. VREF noise refers to the input through Cdl + Cf and RE noise through Cdl, about
+       1 pA rms for each nV/rtHz over 10 Hz to 5 kHz, and the power-up divider (10 k, 10 k,
+       1 nF) passes half of the supply's noise.
+     - serious
+     - The datasheet bounds the noise density of VREF and RE. A noisevref testbench takes VREF
+       from the datasheet's application divider and capacitor, fed from a supply with a stated
+       noise density. RE from the ramp generator is for that block.
+     - The noisevref testbench at every corner (project row noise_vref_divider), and the noise
+       testbench's printed pin contributions. RE from the ramp generator: not built yet.
+   * - DR14
+     - The noise row integrates 10 Hz to 5 kHz, but each channel is sampled once a frame, so
+       noise up to the loop crossover folds into every sample: about 0.2 nA at 1 M and 1.6 nA
+       at 100 k per sample, against 30 pA in band.
+     - serious for use
+     - The noise testbench prints the per-sample noise at 100 k and 1 M from .noise at OUT to
+       20 MHz, marked as an estimate, and the datasheet sets it beside the published front
+       end's figures.
+     - The noise testbench's printed figures at tt, ss and ff.
+   * - DR15
+     - All four phase margin rows read the crossover that the electrode's 3.2 k sets. At 100 k
+       with low Rs the gain-dependent crossover appears: 55.5 deg at ff with 10 ohm.
+     - moderate
+     - Project rows at 100 k with 320 ohm and 10 ohm of Rs, at least 50 deg at every corner.
+     - The loop testbench's rows pm_100k_rs320 and pm_100k_rs10.
+   * - DR16
+     - The channel's DRC runs without density and antenna rules, while the README reported
+       DRC with 0 errors and said nothing of them.
+     - moderate
+     - The channel is a cell inside a column, so the global density rules are left to the
+       chip's fill. The README and the channel configuration say what is not run and why, with
+       the densities of one run with density on.
+     - The README's layout section. Density on the drawn column, a finished macro: not built
+       yet.
+   * - DR17
+     - An RE driver sized for 1 to 32 electrodes at 3.2 k loses its margin with low Rs: about
+       12 deg at 32 electrodes of 320 ohm and 4 deg with dummy cells of 10 ohm.
+     - serious
+     - Load of 1 to 32 electrodes with Rs from 10 ohm to 3.2 k, phase margin at least 45 deg at
+       codes 0, 512 and 1023, output impedance at most 25 ohm at 625 Hz, 100 uA budget.
+     - The ramp generator's rows: not built yet.
+   * - DR18
+     - The shifters' overlap row ran only with VDDD tied to the process corner. A ratioed
+       latch is worst at ss, 0 C, 3.6 V with 1.08 V, and an HV inverter on 1.08 V runs below
+       threshold.
+     - serious
+     - Two more corners in the shifters' locked limits (ss_cold_high, ff_hot_low), and both
+       polarities from the 1.2 V cells.
+     - The shifters' rows at five corners: not built yet.
+   * - DR19
+     - RE noise was budgeted from 10 Hz to 5 kHz only, while it reaches a sample up to the
+       driver's bandwidth: 60 nV/rtHz gives 0.7 to 0.8 nA per sample at 1 M.
+     - serious
+     - RE and VREF at most 15 nV/rtHz from 5 kHz to the driver's bandwidth, in the datasheet.
+       The noise testbench with the ramp generator prints RE's share of the per-sample noise.
+     - The noise testbench's printed pin contribution above 5 kHz. RE from the ramp generator:
+       not built yet.
+   * - DR20
+     - The added runs (a full scan, a DNL sweep, the four-row column, a mixed-signal run) do
+       not fit a 30-minute CI in sequence.
+     - serious
+     - Full scan and DNL sweep as make targets, CI with a window of codes, the four-row column
+       finger-joined with a saved start, and every configuration run at once.
+     - ``make check`` runs the configurations at once, and the README records the
+       clean-clone CI time. The other runs: not built yet.
+   * - DR21
+     - A configuration of kind block for the controller was proposed.
+     - not taken
+     - The sign-off gives the logic no configuration of kind block here. Its bench, reset test
+       and flow are command benches with rows at one corner, read at each review.
+     - The ctrl rows: not built yet.
+   * - DR22
+     - Code 0 is the hold level for about 91% of each frame and lies where a PMOS input pair
+       stops at ss.
+     - minor
+     - Complementary driver input, with margin and output impedance at codes 0, 512, 1023.
+     - The ramp generator's rows: not built yet.
+   * - DR23
+     - The driver's bandwidth moves from 1.1 MHz to 150 kHz with the load, so it cannot
+       spread the code steps.
+     - minor
+     - A filter at the DAC output, with its resistor, capacitor, area and noise budgeted.
+     - The ramp generator's background ripple row: not built yet.
+   * - DR24
+     - An end code written below the current code during an up-scan wraps the counter to 0, a
+       1.7 V step on RE.
+     - minor
+     - Shadow registers loaded during the hold, saturating compares, a bench case that writes
+       mid-scan.
+     - The controller bench: not built yet.
+   * - DR25
+     - A SAMPLE strobe 76 cycles of 64 MHz into the slot reads before the settling row's
+       1.2 us.
+     - minor
+     - SAMPLE 77 cycles (1.203 us) into the slot.
+     - The controller bench: not built yet.
+   * - DR26
+     - The shared RE route from the generator to the electrodes lies in no extracted cell.
+     - minor
+     - A sense line RES from the electrode's pad, so the route lies inside the loop.
+     - The ramp generator's ports and output impedance row: not built yet.
+   * - DR27
+     - Moving the column buffer's planted fault to the foot's layout would leave one circuit
+       fault.
+     - minor
+     - The colbuf testbench keeps the leaves and the fault stays; the foot's own row reads the
+       extracted foot.
+     - The miller_digits_swapped fault in CI. The foot's row: not built yet.
+   * - DR28
+     - With VREF up before the references, RE sits near 0 V and every electrode sees +1.5 to
+       +1.8 V, and with every row low in reset OUT sits at a rail.
+     - minor
+     - References that follow VREF, a stated power-up order, reset with ROW0 high and the DAC
+       at code 0.
+     - A power-up run of the ramp generator and the controller's reset test: not built yet.
+   * - DR29
+     - A gain change while recording put about +100 mV on IN for about 5 us, with 18 us for
+       OUT to settle within 1 mV and about 120 us back to 1 M. A trim change from 16 to 15
+       put -30 and +42 mV on IN. Nothing said when gain and trim may change.
+     - moderate
+     - The datasheet states that gain and trim change during the hold between scans, and the
+       recovery after each. MODECHANGE_FIX
+     - The modechange testbench's rows at tt, ss and ff.
+
 Runs outside CI
 ---------------
 

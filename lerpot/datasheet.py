@@ -123,19 +123,65 @@ def characteristics(spec_rows, measured):
     return lines
 
 
-def printed(log, name):
-    """A figure that a command bench printed as 'name = value'."""
+def printed_all(log, name):
+    """Every value that a bench printed as 'name = value', in order."""
     try:
         text = log.read_text()
     except OSError as error:
-        raise DatasheetError(f"cannot read the model bench's output: {error}") from None
+        raise DatasheetError(f"cannot read a bench's output: {error}") from None
     found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise DatasheetError(f"{log}: {name} = {found} holds no number") from None
+
+
+def printed(log, name):
+    """A figure that a bench printed once."""
+    found = printed_all(log, name)
     if len(found) != 1:
         raise DatasheetError(f"{log}: {name} printed {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise DatasheetError(f"{log}: {name} = {found[0]} is no number") from None
+    return found[0]
+
+
+def spread(log, name):
+    found = printed_all(log, name)
+    if not found:
+        raise DatasheetError(f"{log}: {name} printed 0 times")
+    return f"{number(min(found))} to {number(max(found))}"
+
+
+def run_table(folder, bench, log, runs, columns):
+    """One line a run (label, run folder), one column a printed figure (heading, name, many).
+    A figure printed several times a run is given as its range."""
+    lines = ["| Run | " + " | ".join(heading for heading, *_ in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for label, run in runs:
+        path = folder / "spec" / bench / run / log
+        cells = [spread(path, name) if many else number(printed(path, name))
+                 for _, name, many in columns]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+TEMPERATURES = (0, 70)
+DRIFT_COLUMNS = [
+    ("Code", "code", False),
+    ("Error at own supply, 1 M (%)", "error_1m_pct", False),
+    ("Drift from 27 C, 1 M (%)", "drift_1m_pct", False),
+    ("Temperature coefficient, 1 M (ppm/K)", "tc_1m_ppm_per_k", False),
+    ("Supply coefficient, 1 M (%/V)", "supply_1m_pct_per_v", False),
+    ("Error at 3.0 V and 3.6 V, 1 M (%)", "once_1m_pct", True),
+    ("Error at 3.0 V and 3.6 V, 100 k (%)", "once_100k_pct", True),
+]
+MODE_COLUMNS = [
+    ("1 M to 100 k: IN (mV)", "gain_down_in_mv", False),
+    ("settling (us)", "gain_down_settle_us", False),
+    ("100 k to 1 M: IN (mV)", "gain_up_in_mv", False),
+    ("settling (us)", "gain_up_settle_us", False),
+    ("Trim 16 to 15: IN (mV)", "trim_in_mv", False),
+    ("settling (us)", "trim_settle_us", False),
+]
 
 
 def model_against_transistors(folder):
@@ -167,6 +213,19 @@ def main(arguments):
     block += ["", "The model's own figures, beside those of the model bench's run of the extracted "
               "channel with the schematic buffer, both read at OUT (model from the block runs):", ""]
     block += model_against_transistors(folder)
+    block += ["", "### Trimmed once at 27 C and 3.3 V", "",
+              "The drift testbench trims the nominal die of each corner at 27 C and 3.3 V, then "
+              "reads the same die at the run's temperature at the corner's own supply, at 3.0 V "
+              "and at 3.6 V. The coefficients are taken from 27 C to the run's temperature and "
+              "from 3.0 V to 3.6 V.", ""]
+    block += run_table(folder, "drift", "command.log",
+                       [(f"{corner}, {temp} C", f"{corner}_temp_{temp}")
+                        for corner in CORNERS for temp in TEMPERATURES], DRIFT_COLUMNS)
+    block += ["", "### Gain and trim changes", "",
+              "The largest excursion of IN and the time for OUT to settle within 1 mV, with "
+              "0.5 uA in the electrode, each change made from a settled state.", ""]
+    block += run_table(folder, "modechange", "command.log",
+                       [(corner, corner) for corner in CORNERS], MODE_COLUMNS)
     block += ["", END]
     head, rest = text.split(BEGIN)
     tail = rest.split(END)[1]

@@ -1,6 +1,6 @@
 import pytest
 
-from lerpot.datasheet import DatasheetError, characteristics, printed, values
+from lerpot.datasheet import DatasheetError, characteristics, printed, run_table, values
 
 ROW = {"name": "gain", "figure": "trim.error_1m_pct", "min": -1.5, "max": 1.5, "unit": "%",
        "about": "Gain error"}
@@ -79,3 +79,26 @@ def test_printed_figure_garbled_fails(tmp_path):
     log.write_text("model_noise_pa = nan-ish\n")
     with pytest.raises(DatasheetError, match="no number"):
         printed(log, "model_noise_pa")
+
+
+def test_run_table_gives_one_line_a_run_and_ranges(tmp_path):
+    for run, values in (("tt_temp_0", (-0.5, -0.7, -0.2)), ("tt_temp_70", (0.9, 1.3, 0.7))):
+        folder = tmp_path / "spec" / "drift" / run
+        folder.mkdir(parents=True)
+        error, low, high = values
+        (folder / "command.log").write_text(
+            f"error_1m_pct = {error}\nonce_1m_pct = {low}\nonce_1m_pct = {high}\n")
+    columns = [("Error", "error_1m_pct", False), ("Once", "once_1m_pct", True)]
+    lines = run_table(tmp_path, "drift", "command.log",
+                      [("tt, 0 C", "tt_temp_0"), ("tt, 70 C", "tt_temp_70")], columns)
+    assert lines[2] == "| tt, 0 C | -0.5 | -0.7 to -0.2 |"
+    assert lines[3] == "| tt, 70 C | 0.9 | 0.7 to 1.3 |"
+
+
+def test_run_table_without_its_figure_fails(tmp_path):
+    folder = tmp_path / "spec" / "drift" / "tt_temp_0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code = 16\n")
+    with pytest.raises(DatasheetError, match="once_1m_pct printed 0 times"):
+        run_table(tmp_path, "drift", "command.log", [("tt", "tt_temp_0")],
+                  [("Once", "once_1m_pct", True)])

@@ -4,7 +4,9 @@ lerpot is a column of four resistive-feedback transimpedance amplifiers for fast
 voltammetry (FSCV) of dopamine at 400 V/s, with one class-AB column output shared by time
 multiplexing. It is built on IHP SG13G2 from sg13_hv devices, rppd resistors and cap_cmim
 capacitors. Each channel's gain is set to 100 k, 200 k, 500 k or 1 M and trimmed by its own
-5-bit code to within 1.5% of nominal at every corner and mismatch sample.
+5-bit code. Trimmed at 27 C, the gain lies within 1.5% of nominal at the supply it was trimmed
+at, at every process corner and mismatch sample. Trimmed once at 27 C and 3.3 V, it stays
+within 3% of nominal from 0 to 70 C and from 3.0 to 3.6 V.
 
 ## Block diagram
 
@@ -69,9 +71,9 @@ and the sense TG of the selected tap passes the tap voltage to OUT_CH. When its 
 selected, the channel's half of the multiplexer closes the column buffer's loop, and OUT follows
 OUT_CH.
 
-Gain and trim are static between scans. The trim procedure runs once at 27 C at 1 M: it injects
-+0.2 uA and -0.2 uA at code 16, computes the code from the output difference, then measures that
-code and both its neighbours and keeps the best. One code serves all four gains.
+The trim procedure runs once, at 27 C and 3.3 V, at 1 M. It injects +0.2 uA and -0.2 uA at
+code 16, computes the code from the output difference, then measures that code and both its
+neighbours and keeps the best. One code serves all four gains.
 
 | Gain | Units in the string | Transimpedance at code c |
 |---|---|---|
@@ -81,6 +83,18 @@ code and both its neighbours and keeps the best. One code serves all four gains.
 | 1 M | 10 | 1 M x (0.75 + c/64) |
 
 The trim spans -25% to +23.4% of nominal in steps of 1.5625%, and code 16 is nominal at tt.
+
+## Gain and trim changes
+
+Gain and trim change only in the hold between scans (91.5 ms of a 100 ms frame), never during
+a scan. A change moves charge through the electrode, so IN leaves VREF for a few microseconds
+and OUT takes some time to settle. The gain decoder's outputs swing in about 2 us, so that the
+loop follows a gain change. The trim bits of a channel change one at a time, from TRIMk_4 down
+to TRIMk_0, at least 2 us apart, because bits that switch together add their charge on IN.
+GAIN1 and GAIN0 change together, or at most 1 us apart.
+
+The excursion of IN and the time for OUT to settle within 1 mV after each change are given
+for every corner under Electrical characteristics.
 
 ## Changes from the published front end
 

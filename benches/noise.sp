@@ -1,4 +1,4 @@
-lerpot noise: channel 0 input-referred current noise at 1 MOhm, 10 Hz to 5 kHz
+lerpot noise: channel 0 input-referred current noise at 1 MOhm, 10 Hz to 5 kHz, and per sample
 .include cir/lerpot_channel.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
@@ -6,8 +6,12 @@ lerpot noise: channel 0 input-referred current noise at 1 MOhm, 10 Hz to 5 kHz
 
 * The drawn channel leaves trim nodes on off switches alone, which made the first
 * matrix singular. A 1 Tohm shunt on every node draws 1.65 pA at VREF. KLU stays out,
-* since it breaks .noise.
-.option rshunt=1e12
+* since it breaks .noise. Source stepping alone finds the same operating point as gmin
+* stepping in a third of the time or less (18 s against 66 s at tt, 39 s against 113 s
+* at ss).
+.option rshunt=1e12 noopiter gminsteps=0
+
+.param gainbits=1
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -15,9 +19,12 @@ iref 0 iref_src 10u
 riref iref_src iref_pin 1k
 
 * REFERENCE
+* The noise of rref and rre at OUT gives the transfer of a voltage in series with
+* VREF and with RE. The 1 ohm on RE adds 0.13 nV/rtHz, nothing beside the channel.
 vref vref_src 0 {vdd/2}
 rref vref_src vref_pin 1k
-vre re 0 {vdd/2}
+vre re_src 0 {vdd/2}
+rre re_src re 1
 
 * ELECTRODES
 xel0 in0 re randles
@@ -26,10 +33,11 @@ xel2 in2 re randles
 xel3 in3 re randles
 iin 0 in0 dc 0 ac 1
 
-* GAIN 1 MOHM, TRIM CODE 16, ROW 0
+* GAIN, TRIM CODE 16, ROW 0
 vhigh high 0 {vdd}
-rgain1 high gain1 1k
-rgain0 high gain0 1k
+vgain gain_src 0 dc {vdd * gainbits}
+rgain1 gain_src gain1 1k
+rgain0 gain_src gain0 1k
 rt04 high trim0_4 1k
 rt03 0 trim0_3 1k
 rt02 0 trim0_2 1k
@@ -66,8 +74,59 @@ cout out 0 10p
 
 * The noise is read at OUT, so the mux and the column buffer count too.
 .control
+* IN BAND, 1 MOHM
+* The grid's last point lies at 4.79 kHz, so the band is finished to 5 kHz at that
+* point's density.
 noise v(out) iin dec 50 10 5k
-let irn_pa = inoise_total * 1e12
+setplot noise1
+let band_end = length(frequency) - 1
+let irn_pa = sqrt(noise2.inoise_total^2 + inoise_spectrum[band_end]^2 * (5k - frequency[band_end])) * 1e12
 print irn_pa
+
+* PER SAMPLE
+* ngspice has no periodic noise analysis, so the noise of one sample is estimated as
+* the output noise from 10 Hz to 20 MHz over the transimpedance at 10 Hz. Each
+* channel is sampled once a frame, which folds its noise up to the loop's crossover
+* (near 2.5 MHz) into every sample.
+* A reset before each run halves its operating point's iterations, and with no plot
+* left a failed run prints nothing.
+foreach gain 1m 100k
+  if $gain = 100k
+    alterparam gainbits = 0
+  end
+  reset
+  destroy all
+  noise v(out) iin dec 50 10 20meg 1
+  setplot noise1
+  let transimpedance = onoise_spectrum[0] / inoise_spectrum[0]
+  let sample_{$gain}_na = noise2.onoise_total / transimpedance * 1e9
+  print sample_{$gain}_na
+
+  * PIN NOISE
+  * 100 nV/rtHz on VREF or RE in band, referred to the input at each frequency as
+  * irn_pa is, and 15 nV/rtHz from 5 kHz to 20 MHz in a sample. The band stops at
+  * the last point below 5 kHz (4.79 kHz).
+  let kelvin = @rref[temp] + 273.15
+  let f = frequency
+  let last = length(f) - 1
+  let split = floor(mean(f le 5k) * length(f) - 0.5)
+  let vref_squared = onoise_rref^2 / (4 * boltz * kelvin * 1k)
+  let re_squared = onoise_rre^2 / (4 * boltz * kelvin * 1)
+  let vref_sample = integ(vref_squared)
+  let re_sample = integ(re_squared)
+  let vref_sample_{$gain}_na = 15n * sqrt(vref_sample[last] - vref_sample[split]) / transimpedance * 1e9
+  let re_sample_{$gain}_na = 15n * sqrt(re_sample[last] - re_sample[split]) / transimpedance * 1e9
+  print vref_sample_{$gain}_na
+  print re_sample_{$gain}_na
+  if $gain = 1m
+    let gain_squared = (onoise_spectrum / inoise_spectrum)^2
+    let vref_band = integ(vref_squared / gain_squared)
+    let re_band = integ(re_squared / gain_squared)
+    let vref_band_pa = 100n * sqrt(vref_band[split]) * 1e12
+    let re_band_pa = 100n * sqrt(re_band[split]) * 1e12
+    print vref_band_pa
+    print re_band_pa
+  end
+end
 .endc
 .end

@@ -174,6 +174,24 @@ DRIFT_COLUMNS = [
     ("Error at 3.0 V and 3.6 V, 1 M (%)", "once_1m_pct", True),
     ("Error at 3.0 V and 3.6 V, 100 k (%)", "once_100k_pct", True),
 ]
+NOISE_COLUMNS = [
+    ("One sample, 1 M (nA)", "sample_1m_na", False),
+    ("One sample, 100 k (nA)", "sample_100k_na", False),
+    ("VREF at 100 nV/rtHz, in band, 1 M (pA)", "vref_band_pa", False),
+    ("RE at 100 nV/rtHz, in band, 1 M (pA)", "re_band_pa", False),
+    ("VREF at 15 nV/rtHz, one sample, 1 M (nA)", "vref_sample_1m_na", False),
+    ("RE at 15 nV/rtHz, one sample, 1 M (nA)", "re_sample_1m_na", False),
+    ("VREF at 15 nV/rtHz, one sample, 100 k (nA)", "vref_sample_100k_na", False),
+    ("RE at 15 nV/rtHz, one sample, 100 k (nA)", "re_sample_100k_na", False),
+]
+SUPPLY_COLUMNS = [
+    ("1 M, 100 Hz", "psrr_1m_100hz_na_per_v", False),
+    ("1 M, 1 kHz", "psrr_1m_1khz_na_per_v", False),
+    ("1 M, 10 kHz", "psrr_1m_10khz_na_per_v", False),
+    ("100 k, 100 Hz", "psrr_100k_100hz_na_per_v", False),
+    ("100 k, 1 kHz", "psrr_100k_1khz_na_per_v", False),
+    ("100 k, 10 kHz", "psrr_100k_10khz_na_per_v", False),
+]
 MODE_COLUMNS = [
     ("1 M to 100 k: IN (mV)", "gain_down_in_mv", False),
     ("settling (us)", "gain_down_settle_us", False),
@@ -226,6 +244,16 @@ def main(arguments):
               "0.5 uA in the electrode, each change made from a settled state.", ""]
     block += run_table(folder, "modechange", "command.log",
                        [(corner, corner) for corner in CORNERS], MODE_COLUMNS)
+    block += ["", "### Noise of one sample and of the pins", "",
+              "Estimates from .noise at OUT, referred to the input by the transimpedance: one "
+              "sample takes 10 Hz to 20 MHz, the band 10 Hz to 5 kHz.", ""]
+    block += run_table(folder, "noise", "run.log", [(corner, corner) for corner in CORNERS],
+                       NOISE_COLUMNS)
+    block += ["", "### Supply rejection", "",
+              "Input-referred current for each volt of ripple on VDD (nA/V), with VREF from the "
+              "application divider and RE steady.", ""]
+    block += run_table(folder, "psrr", "run.log", [(corner, corner) for corner in CORNERS],
+                       SUPPLY_COLUMNS)
     block += ["", END]
     head, rest = text.split(BEGIN)
     tail = rest.split(END)[1]

@@ -21,6 +21,29 @@ figure here is from the schematic: from a block's own testbench while it was bei
 - **The decoder failed with "device already exists".** A NAND gate and an output inverter
   shared transistor names. The output inverters are renamed SELk and BARk.
 
+- **A gain change kicked the electrode by 89 mV.** The decoder's 24u/8u output inverters
+  closed a force tap in about 1 ns, which joined O to a tap node I x dR away (0.45 V at
+  0.5 uA) faster than the loop could answer, and Cf carried O's jump onto IN (89.3 mV at tt,
+  modechange bench on the extracted channel). Long devices with their gates at the rails now
+  starve the output inverters to about 1.4 uA, so every line swings in about 2 us and the loop
+  holds IN within 5.2 mV.
+- **Long output devices coupled the decoder's edges onto its lines.** The first slow decoder
+  used long-channel devices as the output inverters themselves. Their gate-to-drain
+  capacitance coupled the NAND gates' nanosecond edges onto the weakly held lines (0.35 V
+  kicks, 3.1 mV on IN). Small switches with the long devices in series, gates at the rails,
+  removed the kicks (1.3 mV).
+- **The 1 M power-up stopped on a time step too small at 5.3 us.** With the long devices on
+  the rail side of the switches, the node between a switch and its limiter was held by
+  neither while the supply ramped, and the model drove it to 5.5 V at a 0.8 V supply (tt,
+  a copy of the powerup deck with the decoder's nodes saved). Smaller time steps did not help.
+  The long devices now sit on the output side of the switches, so that node follows the
+  output or the rail, and the ramp runs through.
+- **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
+  edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
+  the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel
+  stays as it is. The trim bits change one at a time from TRIMk_4 down, 2 us apart, which
+  gives 11.1 mV, and the controller will follow that order.
+
 ## Column buffer and bias
 
 - **Negative phase margin.** A Miller capacitor was sized in the wrong unit and came out a
@@ -130,6 +153,56 @@ figure here is from the schematic: from a block's own testbench while it was bei
   neighbours' wire coupling alone 92.1 dB, and both with a 10 ohm source 85.3 dB. The column
   cannot reach 80 dB with a 50 ohm source, since the loss is outside it. A source of about
   25 ohm or less at 625 Hz is set down for the later on-chip ramp generator.
+
+- **The noise decks spent a minute on each operating point.** Dynamic gmin stepping took
+  1027 iterations (66 s at tt, 113 s at ss, extracted channel), and a second analysis in the
+  same run took 911 more. Source stepping alone (`noopiter gminsteps=0`) reaches the same
+  point, with OUT within 5 nV, in 18 s at tt and 39 s at ss, and a reset before each further
+  analysis halves its iterations.
+- **Fixed source stepping gave a false operating point.** With srcsteps of 5 to 20 the
+  stepping failed and ngspice went on from its transient operating point without an error,
+  with OUT at 1.724 V instead of 1.650 V. The decks use the default, adaptive source
+  stepping, and no run log at any corner shows a transient operating point.
+- **A failed noise analysis left the previous plot current.** A run whose input source had
+  no AC value stopped with a warning, and later lines read the previous run's vectors. Every
+  run now starts from `destroy all` and reads its plots by name, so a failed run prints
+  nothing and voids the bench.
+- **VREF's ripple set the supply rejection.** With 100 nF on the application divider (pole
+  at 32 Hz), 1 V of ripple read as 183 nA at 100 Hz at 1 M and 1.53 uA at 100 k (tt, an
+  early run outside the benches whose log was overwritten). OUT is referred to VREF, and
+  with RE held steady VREF's ripple also falls across the double layer. With 1 uF (3.2 Hz)
+  it reads 20 and 161 nA/V.
+- **The in-band noise stopped at 4.79 kHz.** A sweep of 50 points a decade from 10 Hz has
+  no point at 5 kHz, and ngspice's total ends at the last point. The noise decks now finish
+  the band to 5 kHz at the last point's density, which gives 9.0948 pA for 1 M alone against
+  9.0948 pA by hand.
+- **The mux bench's scaled currents were refused.** A vector made with `let const.scale`
+  before any vector of that name existed is an error in ngspice's control language. The
+  vector is now made in the const plot before the first analysis, as the settled outputs
+  are, and the bench prints the step it makes (2.000 V at ff, where it was 1.81 V).
+
+## Model
+
+- **The model's bandwidth read 5% low at 100 k.** The op-amp fit took the unity-gain crossing
+  (3.46 MHz) as the GBW, while the op-amp's gain-bandwidth product in band is 5.7 MHz, so the
+  model's loop gain was 39% low at the closed-loop corners. A least-squares two-pole fit from
+  1 kHz to 1 MHz brought the 100 k bandwidth within 0.6% of the drawn channel's.
+- **The 1 M bandwidth then read 6.5% low.** The string's own capacitance, about 0.85 pF a unit,
+  acts like a sixth of itself taken off Cf. The string is now a uniform RC line with the
+  unit's capacitance from a block run, and the 1 M bandwidth agrees within 2%.
+- **The model's noise read 21% low.** It stopped at OUT_CH, but the channel is read at OUT,
+  where the column buffer adds about 19 pA in quadrature at 1 M. The buffer's noise as a
+  follower is now a model parameter, and the noise agrees within 2.2%.
+- **A measure failed inside the model bench with "bad syntax of WHEN".** Sent as a command
+  through the shared library, `at = 10` with spaces does not parse, though it does in a deck's
+  `.control` block. The bench writes `at=10` and names each measure after its gain, so a
+  failed measure leaves no vector and the bench fails.
+- **The drawn channel's noise run took 26 s.** KLU breaks `.noise`, and the default solver
+  stepped gmin on the trim nodes that off switches leave alone. After its DC readings the
+  bench sets `option sparse` and a 1 Tohm shunt on every node, which takes 8 s for the same
+  result.
+- **Noise tests passed with any value.** `pytest.approx` allows 1e-12 absolute by default,
+  the size of a density in A/rtHz. Those tests now pass `abs=0`.
 
 ## Faults
 

@@ -302,7 +302,7 @@ was eased.
        put -30 and +42 mV on IN. Nothing said when gain and trim may change.
      - moderate
      - The datasheet states that gain and trim change during the hold between scans, and the
-       recovery after each. MODECHANGE_FIX
+       recovery after each. The gain decoder's outputs are starved to about 2 us edges, and the trim bits change one at a time from TRIMk_4 down, 2 us apart.
      - The modechange testbench's rows at tt, ss and ff.
 
 Runs outside CI
@@ -342,6 +342,28 @@ Runs outside CI
 - The model bench's own op-amp run holds IN with a source and closes a 1 Gohm, 1 F servo
   around the op-amp to set its DC point, which is the usual open-loop measurement. Neither
   sits between blocks of the IP.
+
+- DR12: the drift testbench at the crossings ss_fastpassive and ff_cold_high, on the
+  schematic, trimmed at 27 C and 3.3 V to codes 23 and 10. The same die read +1.65% at 70 C
+  and 3.0 V with slow transistors and fast passives (the finding's +1.64%), and -1.29% at
+  0 C and 3.6 V with fast transistors and slow passives, inside the 3% of the trim-once row.
+- DR16: the channel configuration's DRC with density on missed eight global density rules
+  (Activ 12.8%, GatPoly 8.8%, Metal1 to Metal4 3.3 to 8.6%, Metal5 30.0%, TopMetal2 0%), as
+  a cell without fill must.
+- DR29: before the decoder was starved and the trim bits were ordered, the modechange
+  testbench at tt gave 89.3 mV on IN for the gain change from 1 M to 100 k, 10.8 mV back, and
+  37.7 mV for the trim change from 16 to 15 with all five bits at once. The starved decoder
+  and one bit at a time gave 5.2, 1.3 and 11.1 mV. Stepping the gain through 500 k, or the
+  two gain pins 1 us apart, did not help. Trim pins with 1 us edges and all bits at once gave
+  4.7 mV, which is a matter for the level shifters.
+- Lesser findings of the third round: the centroid test now finds every unit's trim
+  strips in its own slot column and the README gives their distance from the centroid
+  (unit 1's 84 um from the mean of all units'); the mux bench scales its currents to a 2 V
+  step at every corner (1.81 V at ff before); the model's op-amp fit takes the in-band GBW
+  and the string's capacitance, and its bandwidth and noise lie within 2.1% of the drawn
+  channel's (its second pole stays below the GBW, as the transistor op-amp's does with its
+  channel load); ``make typ`` runs every testbench of the configuration and ``make test``
+  builds the layout that its tests read.
 
 Found sound
 -----------

@@ -136,6 +136,9 @@ Set up, build the netlists and run the whole sign-off with its tests:
 
     bash .ci/run
 
+`make check`, which `.ci/run` calls, starts every configuration in `signoff/` at once, each
+into its own log in `build/check/`, and prints the logs in turn once all have ended.
+
 Run the Python tests alone:
 
     make test
@@ -149,7 +152,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make typ` | every bench at the typical corner |
+| `make typ` | every bench of the column's configuration at the typical corner |
 | `make corners` | the whole sign-off run of the column |
 | `make trim CORNER=ss` | the trim bench at one corner |
 | `make layout` | the channel's GDS in `build/gds/` |

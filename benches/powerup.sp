@@ -10,7 +10,10 @@ lerpot power-up: the column from 0 V against its operating point, 100 k and 1 M
 * matrix singular. The off halves' drains hang on off switches too, and with a 1 Tohm
 * shunt the supply ramp stopped on a timestep too small at ss. A 10 Gohm shunt on every
 * node holds them and draws 165 pA at VREF, in the operating point and the ramp alike.
-.option klu rshunt=1e10
+* Once the gain decoder's outputs were starved, the column buffer's start-up stopped on a
+* time step too small at some corner and gain, at a different instant each time, whatever
+* the largest step. A relative tolerance of 1e-5 in this deck carries it through.
+.option klu rshunt=1e10 reltol=1e-5
 
 .param gainbits=0 current=5u
 

@@ -35,7 +35,7 @@ the shared inverting half of the multiplexer with the class-AB output.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| VREF | input | working-electrode bias at VDD/2, drives gates only |
+| VREF | input | working-electrode bias at VDD/2, drives gates only; noise at most 100 nV/rtHz from 10 Hz to 5 kHz and 15 nV/rtHz above |
 | IREF | input | 10 uA reference current, sunk by the bias block |
 | IN0 to IN3 | input | working electrodes |
 | GAIN1, GAIN0 | input | 00 = 100 k, 01 = 200 k, 10 = 500 k, 11 = 1 M, shared by all channels |

@@ -37,7 +37,14 @@ figure here is from the schematic: from a block's own testbench while it was bei
   neither while the supply ramped, and the model drove it to 5.5 V at a 0.8 V supply (tt,
   a copy of the powerup deck with the decoder's nodes saved). Smaller time steps did not help.
   The long devices now sit on the output side of the switches, so that node follows the
-  output or the rail, and the ramp runs through.
+  output or the rail.
+- **The power-up ramp then stopped in the column buffer.** With the starved decoder the
+  force taps close late in the supply ramp, and the column buffer's folding nodes fall at
+  10 V/us at some point of its start-up. The transient stopped there on a time step too small
+  at some corner and gain each time (tt at 100 k, ss at 1 M), whatever the largest step, and
+  a 1 Gohm shunt or a larger gmin moved the 1 M operating point by 0.3 V. A relative
+  tolerance of 1e-5 in the power-up deck alone carries every corner and gain through, for
+  about 10% more run time (`signoff sim` runs of copies of the deck at tt, ss and ff).
 - **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
   edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel

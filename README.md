@@ -292,14 +292,21 @@ tt took 77 s of CPU time on it against 164 s on Magic's netlist, with the trimme
 
 ## Release
 
-`signoff run --release` was run on each configuration as the last step, on a clean clone of
-commit 07c5911 with its build made from source (`make netlists layout extracted`). Both
-printed SIGNOFF PASS and exited 0. The channel passed lock, DRC, LVS, pex, its phase margin
-row and its planted layout fault. The column passed lock, all 21 rows at tt, ss and ff and
-both planted circuit faults, and printed the adjacent-channel isolation as a missed stretch
-row (75.17 dB at ss, against 80 dB), which gates no release.
+`signoff run --release` was last run on each configuration on a clean clone of commit 07c5911,
+with its build made from source (`make netlists layout extracted`). Both printed SIGNOFF PASS
+and exited 0. Since then the locked limits have gained the controller's rows, which stand in
+`signoff/pending` until the controller exists, so the column's configuration ends SIGNOFF OPEN
+and no release can be cut.
 
 ## Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints. Only the isolation
-stretch row stands there, with its reason.
+Everything not met or not built is listed in `signoff/pending`, which CI prints:
+
+- the adjacent-channel isolation stretch row (75.2 dB at ss against 80 dB), which waits for
+  a ramp source of about 25 ohm or less,
+- the controller's rows (ctrl_bench, ctrl_reset and the flow's slack, derate and routing rows),
+- the parts not built yet: the drawn foot, the drawn four-row column, LEF abstracts, the ramp
+  generator, the controller, the level shifters and their planted faults.
+
+DRC runs without the density and antenna rules (see Layout), and density waits for the drawn
+column.

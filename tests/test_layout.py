@@ -62,35 +62,28 @@ def check(table, dummy_rows, bodies):
 
 
 # GDS
-def base_halves(path):
-    """Centres of the rppd bodies as long as a base half, in um."""
+def rppd_bodies(path):
+    """Centre and length of every rppd body, in um."""
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     region = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
-    centres = []
+    bodies = []
     for polygon in region.each():
         box = polygon.bbox().to_dtype(layout.dbu)
-        if abs(max(box.width(), box.height()) - channel.HALF_LENGTH) < 0.01:
-            centres.append((round(box.center().x, 3), round(box.center().y, 3)))
-    return centres
+        bodies.append((round(box.center().x, 3), round(box.center().y, 3), max(box.width(), box.height())))
+    return bodies
+
+
+def base_halves(path):
+    """Centres of the rppd bodies as long as a base half."""
+    return [(x, y) for x, y, length in rppd_bodies(path) if abs(length - channel.HALF_LENGTH) < 0.01]
 
 
 def trim_strips(path):
-    """Centres and lengths of the rppd bodies shorter than a base half, in um."""
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    region = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES))).merged()
-    strips = []
-    for polygon in region.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        length = max(box.width(), box.height())
-        if length < channel.HALF_LENGTH - 0.01:
-            strips.append((box.center().x, box.center().y, length))
-    return strips
+    """Centres and lengths of the rppd bodies shorter than a base half."""
+    return [body for body in rppd_bodies(path) if body[2] < channel.HALF_LENGTH - 0.01]
 
 
 def trim_centroids(strips):

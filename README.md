@@ -63,42 +63,57 @@ Front-End for FSCV Recordings of Dopamine* (Sections II-A to II-C) to this PDK. 
 ## Results
 
 The column figures below come from the sign-off run that `.ci/run` made on a clean clone of
-commit 6e2a197, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
+commit dd61c29, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
 70 C, fast passives). Every column bench simulates the drawn channel as extracted (Magic's
 capacitance, with each transistor's fingers joined), while the column buffer, bias, decoder and
-off mux halves stay schematic, with estimated wire loads. The trim and drift benches read
-channel 0 on a column whose three idle channels are their off mux halves and their measured
-gate loads (`cir/lerpot_column_single.spice`), which gave the whole column's figures within
-2e-5% in `signoff sim` runs outside CI at tt, ss and ff on the extracted channel. The column buffer's own bench holds no channel and is all schematic. Trim rows take 20
-mismatch samples a corner at 27 C. Worst means nearest the limit. The datasheet
+off mux halves stay schematic, with estimated wire loads. The trim, drift and mode-change
+benches read channel 0 on a column whose three idle channels are their off mux halves and
+their measured gate loads (`cir/lerpot_column_single.spice`), which gave the whole column's
+figures within 2e-5% in `signoff sim` runs outside CI at tt, ss and ff on the extracted
+channel. The column buffer's own bench holds no channel and is all schematic. Trim rows take
+20 mismatch samples a corner at 27 C. Worst means nearest the limit. The datasheet
 (`doc/datasheet.md`) gives every row with its typical value, and the curves.
 
 | Figure | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Trimmed transimpedance error, 100 k | +-1.5% | +0.38% | ss, sample 7 | extracted | met |
-| Trimmed transimpedance error, 1 M | +-1.5% | +0.30% | ss, sample 3 | extracted | met |
+| Trimmed transimpedance error, 100 k | +-1.5% | +0.40% | ss, sample 17 | extracted | met |
+| Trimmed transimpedance error, 1 M | +-1.5% | +0.29% | ss, sample 6 | extracted | met |
 | Trim code | 1 to 30 | 10 to 23 | ss, ff | extracted | met |
-| Offset before trim | reported | -4.7 to +6.6 mV | | extracted | stretch |
-| Input-referred noise, 10 Hz to 5 kHz, 1 M | at most 150 pA rms | 33.7 pA rms | ff | extracted | met |
+| Offset before trim | reported | -3.7 to +2.9 mV | | extracted | stretch |
+| Input-referred noise, 10 Hz to 5 kHz, 1 M | at most 150 pA rms | 34.7 pA rms | ff | extracted | met |
 | Closed-loop bandwidth, 100 k / 200 k / 500 k / 1 M | at least 5 kHz | 64.2 / 35.1 / 14.4 / 7.25 kHz | ss | extracted | met |
 | Loop phase margin, 100 k / 200 k / 500 k / 1 M | at least 50 deg | 115.4 / 115.5 / 116.6 / 116.8 deg | ff | extracted | met |
 | Channel loop phase margin alone, 100 k | at least 50 deg | 115.4 deg | ff | extracted | met |
 | Column buffer phase margin, low, middle and high input, 10 pF | at least 45 deg | 58.0 deg | ff, low input | schematic | met |
 | Nonlinearity over +-5 uA at 100 k | at most 0.5% FS | 0.0088% FS | ss | extracted | met |
-| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.046 mV | ff | extracted | met |
+| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.050 mV | ff | extracted | met |
 | Column supply current | at most 400 uA | 326.2 uA | tt | extracted | met |
 | Trimmed, multiplexed channel error, typical | at most 2% FS | 0.099% FS | tt | extracted | met |
 | Trimmed, multiplexed channel error, every corner | at most 3% FS | 0.63% FS | ss | extracted | met |
-| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0021 / 0.0011 mV | ss / ff | extracted | met |
 | Model against transistors, codes 0, 15, 16, 31 at 100 k and 1 M | +-1% | -0.025% | ff | model against extracted | met |
 | Adjacent-channel isolation, 625 Hz, 1 M | at least 80 dB | 75.2 dB | ss | extracted | stretch, missed |
 | Trimmed gain drift from 27 C, 100 k / 1 M | +-1% | +0.99% / +0.99% | ss at 70 C | extracted | stretch, met |
+| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0021 / 0.0010 mV | ss / ff | extracted | met |
+| Trimmed once at 27 C and 3.3 V, read at 3.0 and 3.6 V, 0 and 70 C, 100 k / 1 M (project row) | +-3% | +1.25% / +1.27% | tt at 70 C, 3.0 V | extracted | met |
+| Loop phase margin at 100 k with 320 ohm / 10 ohm of Rs (project rows) | at least 50 deg | 68.7 / 55.5 deg | ff | extracted | met |
+| Noise with VREF from the application divider, 1 uV/rtHz on VDD (project row) | at most 150 pA rms | 34.5 pA rms | ff | extracted | met |
+| Excursion of IN, gain 1 M to 100 k / back / trim 16 to 15 (project rows) | at most 25 mV | 5.8 / 1.8 / 15.3 mV | ff | extracted | met |
+| OUT within 1 mV after each of those changes (project rows) | at most 500 us | 21.6 / 137.3 / 60.7 us | ss | extracted | met |
 
 The channel loop row comes from the channel's own configuration in the same run, which also
 passed DRC, LVS and the planted layout fault. Both planted circuit faults were caught in the
 same run: a trim element drawn at half its length in the unit's schematic moved the model row
 out of its limit, and the column buffer's Miller capacitors drawn at 13.1 um instead of
 31.1 um took its phase margin below 45 deg.
+
+The trim rows hold at 27 C at the supply that the die is trimmed at. A user trims once, so
+the project holds the same die to 3% after one trim at 27 C and 3.3 V wherever it runs: the
+trim rows' 1.5%, 1.0% for 0 to 70 C and 0.5% for 3.0 to 3.6 V. The drift bench reads it, with
+the temperature coefficient (180 to 230 ppm/K, from the rppd body and the switches) and the
+supply coefficient (-0.5 to -1.2 %/V, from the switches' gate drive), which the datasheet
+gives at every corner. Run once outside CI at the crossing with slow transistors and fast
+passives, the schematic channel read +1.65% at 70 C and 3.0 V, the worst case that the design
+review found.
 
 The isolation row misses because the aggressor's current returns through the ramp source,
 taken as 50 ohm since no cited document gives its output resistance. The 20 uV that it puts on
@@ -110,15 +125,16 @@ The same run printed the design review's covering figures:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest trim step, codes 8 to 24 at 1 M (against 1.9%) | 1.57% | 1.73% | 1.42% |
+| Largest trim step, codes 8 to 24 at 1 M (against 1.9%) | 1.57% | 1.72% | 1.42% |
 | Code sweep monotonic | yes | yes | yes |
-| Trimmed error at OUT, 100 k / 1 M, worst of 20 samples | +0.23 / +0.09% | +0.38 / +0.30% | -0.34 / -0.27% |
-| Trimmed error at OUT_CH, 100 k / 1 M, worst of 20 samples | +0.25 / +0.10% | +0.38 / +0.29% | -0.34 / -0.26% |
+| Trimmed error at OUT, 100 k / 1 M, worst of 20 samples | +0.18 / +0.09% | +0.40 / +0.29% | -0.34 / -0.27% |
+| Trimmed error at OUT_CH, 100 k / 1 M, worst of 20 samples | +0.18 / +0.10% | +0.40 / +0.30% | -0.34 / -0.28% |
 | Follower offset at VREF - 0.5 V, VREF, VREF + 0.5 V | -20, -21, -23 uV | -18, -19, -20 uV | -17, -18, -19 uV |
 | Buffer GBW at low, middle and high input | 5.6, 8.2, 5.9 MHz | 3.6, 7.6, 3.9 MHz | 8.2, 8.7, 8.8 MHz |
 
 The error at OUT_CH stays within 0.032% of the error at OUT in every sample, so the column
-buffer adds little gain error at the trim levels.
+buffer adds little gain error at the trim levels. The noise of one sample, the pins' noise and
+the supply rejection are in the datasheet.
 
 Each block's shortest bench was also run once outside CI at four crossed corners (slow
 transistors with fast passives, slow and hot, fast and hot at 3.0 V, fast and cold at 3.6 V
@@ -249,7 +265,7 @@ cross it on vertical tracks at fixed x.
 | DRC (the PDK's KLayout deck, without density and antenna rules), LVS (Magic and netgen) | 0 errors, match |
 
 These figures come from the extracted layout, in the channel configuration's sign-off run of
-the same clean-clone CI run (commit 6e2a197).
+the same clean-clone CI run (commit dd61c29).
 
 The string sets the width. Its ten units have their 73.7 k bases drawn as two halves of
 214.14 um each, on 22 rows at a 4 um pitch: unit k sits on rows k and 21 - k, so every unit and

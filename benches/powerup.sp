@@ -15,7 +15,16 @@ lerpot power-up: the column from 0 V against its operating point, 100 k and 1 M
 * the largest step. A relative tolerance of 1e-5 in this deck carries it through.
 .option klu rshunt=1e10 reltol=1e-5
 
-.param gainbits=0 current=5u
+* The gain comes from the rows as gainbits, 0 for 100 k and 1 for 1 M, one run each.
+.param current={gainbits > 0.5 ? 0.8u : 5u}
+
+* RUN LENGTH
+* The 100 k outputs settle within about 40 us. At 1 M the string recharges the double
+* layers with O at a rail for up to 0.7 ms. The 100 k ramp is stepped at 0.5 us at most:
+* with 2 us the supply ramp stopped on a time step too small at tt once the off halves
+* became m=7 instances.
+vstop stop 0 {gainbits > 0.5 ? 1.2m : 150u}
+vstep step 0 {gainbits > 0.5 ? 5u : 0.5u}
 
 * SUPPLY
 * 0 to VDD in 20 us. The pins that logic would drive are pulled from this supply.
@@ -89,52 +98,44 @@ xcol vdd vss vref iref in0 in1 in2 in3 gain1 gain0
 cload out 0 10p
 
 .control
-save v(xcol.xch0.o) v(xcol.xch1.o) v(xcol.xch2.o) v(xcol.xch3.o) v(out)
+save v(xcol.xch0.o) v(xcol.xch1.o) v(xcol.xch2.o) v(xcol.xch3.o) v(out) v(stop) v(step)
 let settled0 = 0
 let settled1 = 0
 let settled2 = 0
 let settled3 = 0
 let settledout = 0
-* The 100 k ramp is stepped at 0.5 us at most. With 2 us the supply ramp stopped on a
-* time step too small at tt once the off halves became m=7 instances.
-set stop = 150u
-set step = 0.5u
-foreach gain 100k 1m
-  if $gain = 1m
-    alterparam gainbits = 1
-    alterparam current = 0.8u
-    reset
-    set stop = 1.2m
-    set step = 5u
-  end
 
-  * DC SOLUTION
-  op
-  let const.settled0 = v(xcol.xch0.o)
-  let const.settled1 = v(xcol.xch1.o)
-  let const.settled2 = v(xcol.xch2.o)
-  let const.settled3 = v(xcol.xch3.o)
-  let const.settledout = v(out)
+* DC SOLUTION
+* The vectors made above live in the const plot, so they outlast the transient.
+op
+let const.settled0 = v(xcol.xch0.o)
+let const.settled1 = v(xcol.xch1.o)
+let const.settled2 = v(xcol.xch2.o)
+let const.settled3 = v(xcol.xch3.o)
+let const.settledout = v(out)
+let stop_time = v(stop)
+let step_time = v(step)
+set stop = $&stop_time
+set step = $&step_time
 
-  * POWER-UP
-  * The transient finds its own start with every source at 0 V. With uic,
-  * ngspice would start from the nodesets above instead of from 0 V.
-  tran 1u $stop 0 $step
-  meas tran o0_{$gain} find v(xcol.xch0.o) at = $stop
-  meas tran o1_{$gain} find v(xcol.xch1.o) at = $stop
-  meas tran o2_{$gain} find v(xcol.xch2.o) at = $stop
-  meas tran o3_{$gain} find v(xcol.xch3.o) at = $stop
-  meas tran out_{$gain} find v(out) at = $stop
-  let o_error_mv = 1000 * abs(o0_{$gain} - settled0)
-  print o_error_mv
-  let o_error_mv = 1000 * abs(o1_{$gain} - settled1)
-  print o_error_mv
-  let o_error_mv = 1000 * abs(o2_{$gain} - settled2)
-  print o_error_mv
-  let o_error_mv = 1000 * abs(o3_{$gain} - settled3)
-  print o_error_mv
-  let out_error_mv = 1000 * abs(out_{$gain} - settledout)
-  print out_error_mv
-end
+* POWER-UP
+* The transient finds its own start with every source at 0 V. With uic, ngspice
+* would start from the nodesets above instead of from 0 V.
+tran 1u $stop 0 $step
+meas tran o0 find v(xcol.xch0.o) at = $stop
+meas tran o1 find v(xcol.xch1.o) at = $stop
+meas tran o2 find v(xcol.xch2.o) at = $stop
+meas tran o3 find v(xcol.xch3.o) at = $stop
+meas tran final find v(out) at = $stop
+let o_error_mv = 1000 * abs(o0 - settled0)
+print o_error_mv
+let o_error_mv = 1000 * abs(o1 - settled1)
+print o_error_mv
+let o_error_mv = 1000 * abs(o2 - settled2)
+print o_error_mv
+let o_error_mv = 1000 * abs(o3 - settled3)
+print o_error_mv
+let out_error_mv = 1000 * abs(final - settledout)
+print out_error_mv
 .endc
 .end

@@ -487,10 +487,16 @@ class Bench:
         self.gain(1e6)
         self.session.command("delete all")
         self.session.command("option sparse")
+        # The grid's last point lies at 4.79 kHz, so the band is finished to 5 kHz at that
+        # point's density, as the noise bench does.
         self.session.command("noise v(out) iin dec 50 10 5k")
-        noise = self.session.value("inoise_total")
-        if not noise > 0:
-            raise MeasureError(f"the channel's noise reads {noise:.4g} A")
+        total = self.session.value("inoise_total")
+        self.session.command("setplot previous")
+        freq = self.session.vector("frequency")
+        density = self.session.vector("inoise_spectrum")
+        if len(freq) != len(density) or not total > 0 or not 4e3 < freq[-1] <= 5e3:
+            raise MeasureError(f"the channel's noise reads {total:.4g} A up to {freq[-1]:.4g} Hz")
+        noise = math.sqrt(total ** 2 + density[-1] ** 2 * (5e3 - freq[-1]))
         return bandwidth, noise
 
 

@@ -45,6 +45,12 @@ figure here is from the schematic: from a block's own testbench while it was bei
   a 1 Gohm shunt or a larger gmin moved the 1 M operating point by 0.3 V. A relative
   tolerance of 1e-5 in the power-up deck alone carries every corner and gain through, for
   about 10% more run time (`signoff sim` runs of copies of the deck at tt, ss and ff).
+- **The power-up runs made CI 31 minutes long.** The power-up rows come after every locked
+  row, so their three runs of 430 to 570 s started last and ran on a nearly idle machine
+  (clean-clone CI runs of f673401 and dd61c29, 1829 and 1861 s). Each gain is now a run of
+  its own (`at = {gainbits = [0, 1]}`), so six runs of 220 to 310 s share the tail. Source
+  stepping in the mux deck, tried for the same end, was no faster than gmin stepping there
+  (480 s against 520 s at tt).
 - **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
   edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel

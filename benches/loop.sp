@@ -101,7 +101,7 @@ foreach gain 100k 200k 500k 1m
   * of IN0 to the input difference.
   alter @vref[acmag] = 1
   alter @iin[acmag] = 0
-  ac dec 40 1 100meg
+  ac dec 40 100 100meg
   let loop_gain = v(in0) / (v(vref_pin) - v(in0))
   let loop_db = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)

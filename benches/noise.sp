@@ -74,15 +74,6 @@ cout out 0 10p
 
 * The noise is read at OUT, so the mux and the column buffer count too.
 .control
-* IN BAND, 1 MOHM
-* The grid's last point lies at 4.79 kHz, so the band is finished to 5 kHz at that
-* point's density.
-noise v(out) iin dec 50 10 5k
-setplot noise1
-let band_end = length(frequency) - 1
-let irn_pa = sqrt(noise2.inoise_total^2 + inoise_spectrum[band_end]^2 * (5k - frequency[band_end])) * 1e12
-print irn_pa
-
 * PER SAMPLE
 * ngspice has no periodic noise analysis, so the noise of one sample is estimated as
 * the output noise from 10 Hz to 20 MHz over the transimpedance at 10 Hz. Each
@@ -119,6 +110,12 @@ foreach gain 1m 100k
   print vref_sample_{$gain}_na
   print re_sample_{$gain}_na
   if $gain = 1m
+    * IN BAND
+    * The 1 M sweep serves the in-band noise too. Its last point below 5 kHz lies at
+    * 4.79 kHz, so the band is finished to 5 kHz at that point's density.
+    let band = integ(inoise_spectrum^2)
+    let irn_pa = sqrt(band[split] + inoise_spectrum[split]^2 * (5k - f[split])) * 1e12
+    print irn_pa
     let gain_squared = (onoise_spectrum / inoise_spectrum)^2
     let vref_band = integ(vref_squared / gain_squared)
     let re_band = integ(re_squared / gain_squared)

@@ -51,6 +51,13 @@ figure here is from the schematic: from a block's own testbench while it was bei
   its own (`at = {gainbits = [0, 1]}`), so six runs of 220 to 310 s share the tail. Source
   stepping in the mux deck, tried for the same end, was no faster than gmin stepping there
   (480 s against 520 s at tt).
+- **CI still took 33 minutes.** The clean-clone run of 6eea450 took 2000 s: 1584 s of the
+  column's rows, whose locked part alone ran to 1037 s, and 368 s of planted faults, whose
+  Miller fault keeps the column buffer's deck at ff for 366 s. The noise deck now takes the
+  in-band noise from its 1 M sweep to 20 MHz instead of a run of its own (31.45 against
+  31.50 pA at tt, 103 s against 169 s), the loop deck starts its loop-gain sweeps at 100 Hz
+  instead of 1 Hz, and the checks of the noise generator and of VREF's density in the
+  divider deck were moved out of CI, since each costs a whole operating point.
 - **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
   edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel

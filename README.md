@@ -159,10 +159,14 @@ Run the Python tests alone:
 
     make test
 
-The `.ci/run` of commit 6e2a197 on a clean clone took 25 minutes on 8 cores, against the
-30 minutes that CI aims at. The column's rows took 19 minutes of it and its planted faults 5.
-The longest single run is the function bench at ff, which trims all four channels on the
-whole column.
+The `.ci/run` of commit d79c70f on a clean clone took 1875 s (31 minutes) on 8 cores, over
+the 30 minutes that CI aims at, and passed. The column's rows took 1456 s of it and its
+planted faults 375 s, with the channel's configuration running beside them. The longest runs
+are the mux bench (about 10 minutes a corner, six operating points of the whole column), the
+function bench, the power-up runs that follow the locked rows, and the planted Miller fault's
+buffer deck at ff (about 6 minutes). Every operating point of the column falls back to gmin
+stepping, because the saved start names none of the extracted channel's op-amp nets. The
+miss and the attempts are in `signoff/pending` and the failure notes.
 
 Other targets:
 
@@ -320,6 +324,7 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints:
 
 - the adjacent-channel isolation stretch row (75.2 dB at ss against 80 dB), which waits for
   a ramp source of about 25 ohm or less,
+- the CI time, 31 minutes against the 30 that CI aims at,
 - the controller's rows (ctrl_bench, ctrl_reset and the flow's slack, derate and routing rows),
 - the parts not built yet: the drawn foot, the drawn four-row column, LEF abstracts, the ramp
   generator, the controller, the level shifters and their planted faults.

@@ -69,13 +69,15 @@ loop and let OUT run to a rail. A 32-row frame lasts 50 us, so each channel is r
 VREF is taken from VDD by two 100 k resistors with 1 uF from VREF to VSS, all on the board,
 and IREF is a 10 uA current sink. The divider draws 16.5 uA at 3.3 V and its pole lies at
 3.2 Hz, so VREF settles within 1 mV of VDD/2 about 0.4 s after power-up. With 1 uV/rtHz of
-white noise on VDD, VREF then carries 1.6 nV/rtHz at 1 kHz, far inside its bound, and the
-noise row holds with it (noise_vref_divider under Electrical characteristics). The power-up
+white noise on VDD, VREF then carries 1.6 nV/rtHz at 1 kHz (noisevref runs outside CI at tt,
+ss and ff, extracted channel), far inside its bound, and the noise row holds with it
+(noise_vref_divider under Electrical characteristics). The power-up
 testbench uses a faster divider (10 k, 10 k, 1 nF) to keep its run short.
 
 Noise on VREF reaches the input through the double layer and Cf, and noise on RE through the
 double layer. At their bounds of 100 nV/rtHz in band, VREF adds about 93 pA rms and RE about
-90 pA rms to the channel's 30 pA at 1 M, about 134 pA in all against the 150 pA limit. Above
+90 pA rms to the channel's 31 pA at 1 M, about 133 pA in all against the 150 pA limit (noise
+bench at tt, extracted channel, in the run named under Electrical characteristics). Above
 the band each sample carries the pins' noise up to the loop's crossover, so both pins must
 also stay within 15 nV/rtHz from 5 kHz to 20 MHz.
 

@@ -57,7 +57,11 @@ figure here is from the schematic: from a block's own testbench while it was bei
   in-band noise from its 1 M sweep to 20 MHz instead of a run of its own (31.45 against
   31.50 pA at tt, 103 s against 169 s), the loop deck starts its loop-gain sweeps at 100 Hz
   instead of 1 Hz, and the checks of the noise generator and of VREF's density in the
-  divider deck were moved out of CI, since each costs a whole operating point.
+  divider deck were moved out of CI, since each costs a whole operating point. The
+  clean-clone run of d79c70f then took 1875 s (rows 1456 s, faults 375 s), still over the
+  30 minutes. The three attempts did not reach it, and the miss stands in the open items.
+  Every operating point of the column falls back to gmin stepping because the saved start
+  names none of the extracted channel's op-amp nets, which is the next thing to mend.
 - **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
   edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel

@@ -124,8 +124,8 @@ foreach gain 100k 200k 500k 1m
 end
 
 * LOW SERIES RESISTANCE AT 100 K
-* A tenth of Rs, and a dummy cell with almost none, take away the lead that the
-* electrode gives near the crossover. The crossover then lies near 160 kHz, so the
+* A tenth of Rs, and a dummy cell with almost none, take away the phase lead that
+* the electrode gives near the crossover. The crossover then lies near 160 kHz, so the
 * sweep starts at 10 kHz, where the loop gain is still above 20 dB.
 alter vgain1 dc = 0
 alter vgain0 dc = 0

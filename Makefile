@@ -15,7 +15,7 @@ all: netlists
 # NETLISTS
 # The symbol beside each schematic fixes the port order that cir/ relies on.
 # top_is_subckt must be set before the rc file runs, so it goes in --preinit.
-netlists: $(NETLISTS) build/netlist/lerpot_channel.spice
+netlists: $(NETLISTS) build/netlist/lerpot_channel.spice build/netlist/lerpot_foot.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -30,6 +30,11 @@ build/netlist/lerpot_channel.spice: cir/lerpot_channel.spice $(CHANNEL_LEAVES:%=
 	@mkdir -p build/netlist
 	sed '/^\* ESTIMATED WIRES/,/^\.ends/{/^\.ends/!d}' $< > $@
 	cat $(CHANNEL_LEAVES:%=build/netlist/%.spice) >> $@
+
+FOOT_LEAVES := lerpot_bias lerpot_gaindec lerpot_colbuf
+build/netlist/lerpot_foot.spice: cir/lerpot_foot.spice $(FOOT_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p build/netlist
+	cat $^ > $@
 
 # SIMULATION
 typ: netlists extracted

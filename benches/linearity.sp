@@ -1,5 +1,6 @@
 lerpot linearity at 100 k
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

@@ -1,5 +1,6 @@
 lerpot loop: channel 0 loop gain and transimpedance bandwidth at the four gains
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

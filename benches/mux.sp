@@ -1,5 +1,6 @@
 lerpot mux: column output settling after each row change, 2 V steps into 10 pF
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

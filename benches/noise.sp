@@ -1,5 +1,6 @@
 lerpot noise: channel 0 input-referred current noise at 1 MOhm, 10 Hz to 5 kHz, and per sample
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

@@ -1,5 +1,6 @@
 lerpot noisevref: channel 0 input-referred noise at 1 MOhm with VREF from the application divider
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

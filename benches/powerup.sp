@@ -1,5 +1,6 @@
 lerpot power-up: the column from 0 V against its operating point, 100 k and 1 M
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

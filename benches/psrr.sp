@@ -1,5 +1,6 @@
 lerpot psrr: channel 0 output ripple referred to the input per volt of supply ripple, 100 k and 1 M
 .include cir/lerpot_channel.spice
+.include cir/lerpot_foot.spice
 .include cir/lerpot_column.spice
 .include benches/randles.spice
 .include benches/start/column.spice

@@ -12,10 +12,9 @@
 + TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
 + ROW0 ROW1 ROW2 ROW3 OUT
 
-* SHARED
-xbias IREF VBN VBP VBNC VBPC VDD VSS lerpot_bias
-xdec GAIN1 GAIN0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0 VDD VSS lerpot_gaindec
-xbuf SN0 DN0 SP0 DP0 OUT VBN VBP VBNC VBPC VDD VSS lerpot_colbuf
+* FOOT
+xfoot IREF GAIN1 GAIN0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0
++ SN0 DN0 SP0 DP0 VBN VBP OUT VDD VSS lerpot_foot
 
 * CHANNELS
 xch0 IN0 VREF ROW0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0

@@ -11,10 +11,9 @@
 .subckt lerpot_column_single VDD VSS VREF IREF IN0 GAIN1 GAIN0
 + TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 ROW0 OUT
 
-* SHARED
-xbias IREF VBN VBP VBNC VBPC VDD VSS lerpot_bias
-xdec GAIN1 GAIN0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0 VDD VSS lerpot_gaindec
-xbuf SN0 DN0 SP0 DP0 OUT VBN VBP VBNC VBPC VDD VSS lerpot_colbuf
+* FOOT
+xfoot IREF GAIN1 GAIN0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0
++ SN0 DN0 SP0 DP0 VBN VBP OUT VDD VSS lerpot_foot
 
 * LIVE CHANNEL
 xch0 IN0 VREF ROW0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0

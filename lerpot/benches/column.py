@@ -55,8 +55,9 @@ class Column:
         parts = [f"lerpot column, {Path(environment('SIGNOFF_DIR')).name}", header, netlist]
         level = "lerpot_column_single" if len(self.channels) == 1 else "lerpot_column"
         levels = [f"cir/{level}.spice", "benches/randles.spice"]
-        if not re.search(r"^\.subckt\s+lerpot_channel\s", netlist, re.I | re.M):
-            levels.insert(0, "cir/lerpot_channel.spice")
+        for cell in ("lerpot_channel", "lerpot_foot"):
+            if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.I | re.M):
+                levels.insert(0, f"cir/{cell}.spice")
         for name in levels:
             parts.append((ROOT / name).read_text())
         parts.append(self._fixture(level))

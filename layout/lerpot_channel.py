@@ -1,6 +1,10 @@
-import importlib.util
 import math
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw
+from draw import CUTS, METALS
 
 # PLACEMENT
 # Array rows are numbered from the bottom. Unit k's halves are mirrored about the
@@ -36,16 +40,6 @@ ARRAY_X = DRIVER_WIDTH + COLUMNS * COLUMN_WIDTH + TAP_CHANNEL
 MID_TRACKS = ARRAY_X + HALF_LENGTH + 1.2
 XB = math.ceil(MID_TRACKS + 10 * 0.6 + 1.0)
 
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
-}
-METALS = [None, "Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = [None, "Via1", "Via2", "Via3"]
-
-
 def row_y(row):
     return ROW_Y0 + ROW_PITCH * row
 
@@ -59,18 +53,7 @@ def mid_track(unit):
     return MID_TRACKS + 0.6 * (10 - unit)
 
 
-class Canvas:
-    def __init__(self, layout, cell):
-        import pya
-        self.pya = pya
-        self.layout = layout
-        self.cell = cell
-        self.variants = {}
-
-    def box(self, name, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[name])
-        self.cell.shapes(index).insert(self.pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
+class Canvas(draw.Canvas):
     def hline(self, level, y, x1, x2, width=0.3):
         self.box(METALS[level], min(x1, x2) - 0.15, y - width / 2, max(x1, x2) + 0.15, y + width / 2)
 
@@ -79,23 +62,9 @@ class Canvas:
 
     def vias(self, x, y, bottom, top):
         for level in range(bottom, top):
-            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            self.box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for level in range(max(bottom, 2), top):
             self.box(METALS[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-    def label(self, level, text, x, y):
-        number = LAYERS[METALS[level]][0]
-        self.cell.shapes(self.layout.layer(number, 25)).insert(self.pya.DText(text, self.pya.DTrans(x, y)))
-
-    def pcell(self, name, params, x, y, rotation=0):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            self.variants[key] = self.layout.create_cell(name, "SG13_dev", dict(params))
-        variant = self.variants[key]
-        self.cell.insert(self.pya.DCellInstArray(variant.cell_index(), self.pya.DTrans(rotation, False, x, y)))
-
-    def flatten(self):
-        self.cell.flatten(-1, True)
 
 
 # DEVICES
@@ -306,7 +275,7 @@ def drivers(cv):
         cv.vias(0.8, ys + 0.5, 1, 2)
         bar(cv, ys + 3.0, [4.45], x2=6.2)
         cv.vias(6.2, ys + 3.0, 1, 2)
-        cv.label(2, f"TRIM{j}", riser(j, 0), ys + 5.5 + 22.0)
+        cv.text(f"TRIM{j}", 2, riser(j, 0), ys + 5.5 + 22.0)
     tie(cv, 0.8, VSS_RAIL[0], 94.0, well=False)
     tie(cv, 6.2, 6.0, VDD_RAIL[1], well=True)
     cv.box("ThickGateOx", 1.3, 5.0, 7.3, 99.2)
@@ -341,21 +310,14 @@ def region_s(cv):
 
 
 def build(path):
+    import amplifier
     import pya
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = layout.create_cell("lerpot_channel")
-    cv = Canvas(layout, cell)
-    region_s(cv)
-    cv.flatten()
-    amplifier = os.path.join(os.path.dirname(os.path.abspath(__file__)), "amplifier.py")
-    if os.path.exists(amplifier):
-        spec = importlib.util.spec_from_file_location("amplifier", amplifier)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        module.draw(layout, cell, XB)
-        cell.flatten(-1, True)
+    region_s(Canvas(layout, cell))
+    amplifier.draw(layout, cell, XB)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
 

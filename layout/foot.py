@@ -100,7 +100,8 @@ def column_lines(cv):
 
 # SUMMING STAGE
 # Each leg of the folded cascode is a column of devices whose strips line up, so one
-# Metal3 riser per net picks up every strip of it.
+# Metal3 riser per net picks up every strip of it. Both cascode rows are ABBA in pairs of
+# fingers on the same columns, and Metal2 tracks take their strips to the risers.
 FOLD_X = 498.0                                                  # source and mirror arrays
 LEFT_LEG = 499.0                                                # LEFTP and PFOLD, then MIRROR
 RIGHT_LEG = 509.0                                               # GATEP and DP, then GATEN
@@ -110,6 +111,16 @@ ABN_X = 494.15
 VDD_X = 497.3
 VBP_X, VBP_Y = 496.0, 54.0
 STACKP_X = 538.03
+DUMMY_LEFT = CASCODES[0][0] - 2.62                              # one finger, at the units' own spacing
+DUMMY_RIGHT = CASCODES[-1][0] + 4.0
+
+
+def cascode_dummies(cv, kind, net, y, finger, rail):
+    side = "n" if rail > y else "s"
+    for x in (DUMMY_LEFT, DUMMY_RIGHT):
+        dummy = Mos(cv, kind, x, y, 1.0, finger, [net, net], [net], side)
+        to_rail(cv, net, dummy, [0, 1], rail)
+        tie_dummies(cv, net, dummy, [(0, 1)], side)
 
 
 def summing(cv):
@@ -123,12 +134,17 @@ def summing(cv):
     cv.hwire("DP", 2, 12.0, mirror.strip(4), mirror.strip(6))
     tap(cv, "VSS", FOLD_X - 0.5, 5.3, 534.0, 6.0, False)
 
-    # NMOS cascodes
-    xm27 = Mos(cv, "n", LEFT_LEG, 19.0, 1.0, 16.0, ["PFOLD", "MIRROR"], ["VBNC"], "s")
-    xm28 = Mos(cv, "n", RIGHT_LEG, 19.0, 1.0, 16.0, ["DP", "GATEN"], ["VBNC"], "s")
-    gate_bus(cv, "VBNC", [(xm27, 0), (xm28, 0)], "s", 0.42)
+    # NMOS cascodes, ABBA in pairs of fingers
+    legs = {"A": ["PFOLD", "MIRROR", "PFOLD"], "B": ["DP", "GATEN", "DP"]}
+    cascodes = [Mos(cv, "n", x, 19.0, 1.0, 4.0, legs[kind], ["VBNC"] * 2, "ss") for x, kind in CASCODES]
+    gate_bus(cv, "VBNC", [(cascodes[0], 0), (cascodes[-1], 1)], "s", 0.42)
     cv.stack("VBNC", 505.0, 18.375, 2, 4)
-    tap(cv, "VSS", FOLD_X + 0.5, 36.2, 520.3, 36.9, False)
+    cascode_dummies(cv, "n", "VSS", 19.0, 4.0, 36.55)
+    cv.hwire("PFOLD", 2, 19.6, cascodes[0].strip(0), cascodes[-1].strip(2))
+    cv.hwire("DP", 2, 20.6, cascodes[1].strip(0), cascodes[2].strip(2))
+    cv.hwire("MIRROR", 2, 21.6, cascodes[0].strip(1), cascodes[-1].strip(1))
+    cv.hwire("GATEN", 2, 22.6, cascodes[1].strip(1), RIGHT_LEG + 1.53)
+    tap(cv, "VSS", DUMMY_LEFT, 36.2, 520.3, 36.9, False)
 
     # floating class-AB sources and their bias, NMOS
     xm24 = Mos(cv, "n", LEFT_LEG, 38.0, 1.0, 4.0, ["LEFTP", "MIRROR"], ["ABN"], "n")
@@ -156,6 +172,7 @@ def summing(cv):
     cascodes = [Mos(cv, "p", x, 64.0, 1.0, 12.0, legs[kind], ["VBPC"] * 2, "ss") for x, kind in CASCODES]
     gate_bus(cv, "VBPC", [(cascodes[0], 0), (cascodes[-1], 1)], "s", 0.42)
     cv.stack("VBPC", 505.0, 63.375, 2, 4)
+    cascode_dummies(cv, "p", "VDD", 64.0, 12.0, 60.95)
     cv.hwire("NFOLD", 2, 66.0, cascodes[0].strip(0), cascodes[-1].strip(2))
     cv.hwire("DN", 2, 68.5, cascodes[1].strip(0), cascodes[2].strip(2))
     cv.hwire("LEFTP", 2, 71.0, LEFT_LEG + 0.15, cascodes[-1].strip(1))
@@ -173,7 +190,7 @@ def summing(cv):
     cv.hwire("NFOLD", 2, 84.0, sources.strip(2), MUX0 + 8.48)
     cv.hwire("DN", 2, 90.5, sources.strip(4), TRACKS["DN"][1])
     tap(cv, "VDD", 494.0, 93.4, 538.5, 94.4, True)
-    tap(cv, "VDD", FOLD_X + 0.5, 60.6, 522.0, 61.3, True)
+    tap(cv, "VDD", DUMMY_LEFT, 60.6, 522.0, 61.3, True)
     cv.hwire("VDD", 2, 60.95, VDD_X, FOLD_X + 1.0)
     cv.vwire("VDD", 3, VDD_X, 60.95, VDD_RAIL[1] - 1.0)
     cv.stack("VDD", VDD_X, VDD_RAIL[1] - 1.0, 1, 2)
@@ -182,10 +199,10 @@ def summing(cv):
     leg = lambda x: (x + 0.15, x + 1.53)
     lp, mr = leg(LEFT_LEG)
     gp, gn = leg(RIGHT_LEG)
-    cv.vwire("PFOLD", 3, lp, PFOLD_Y, 20.0)
+    cv.vwire("PFOLD", 3, lp, PFOLD_Y, 19.6)
     cv.vwire("LEFTP", 3, lp, 40.5, 71.0)
     cv.vwire("MIRROR", 3, mr, mirror_y, 53.0)
-    cv.vwire("DP", 3, gp, DP_Y, 20.0)
+    cv.vwire("DP", 3, gp, DP_Y, 20.6)
     cv.vwire("GATEP", 3, gp, 40.5, 76.3)
     cv.vwire("GATEN", 3, gn, 13.5, 56.0)
     cv.vwire("VSS", 3, mirror.strip(9), 10.5, 39.5)
@@ -194,10 +211,8 @@ def summing(cv):
     cv.vwire("VBP", 3, VBP_X, VBP_Y, 78.6)
     cv.vwire("NFOLD", 3, sources.strip(2), 66.0, 84.0)
     cv.vwire("DN", 3, sources.strip(4), 68.5, 90.5)
-    pads(cv, "PFOLD", [(lp, 20.0)])
-    pads(cv, "DP", [(gp, 20.0)])
-    pads(cv, "MIRROR", [(mr, mirror_y), (mr, 33.0), (mr, 40.5), (mr, 53.0)])
-    pads(cv, "GATEN", [(gn, 33.0), (gn, 40.5), (gn, 56.0)])
+    pads(cv, "MIRROR", [(mr, mirror_y), (mr, 40.5), (mr, 53.0)])
+    pads(cv, "GATEN", [(gn, 40.5), (gn, 56.0)])
     pads(cv, "LEFTP", [(lp, 40.5), (lp, 49.0)])
     pads(cv, "GATEP", [(gp, 40.5), (gp, 49.0)])
     pads(cv, "VSS", [(mirror.strip(9), 10.5), (mirror.strip(9), 36.55)])
@@ -265,8 +280,10 @@ def output(cv):
 
 
 # BIAS
-# The VBN mirror is one row: CASC, the VBN diode in two fingers, VBPC, with a dummy at each
-# end. Each capacitor's top plate meets its own bias line through a Metal5 island beside it.
+# Both mirrors are common-centroid rows with a dummy at each end. Every inner drain strip
+# serves two fingers, so the NMOS row of 2 um fingers runs CASC VBN VBN VBPC VBPC VBN VBN CASC
+# and the PMOS pair VBP VBNC VBNC VBP, the orders that keep each row in one diffusion. Each
+# capacitor's top plate meets its own bias line through a Metal5 island beside it.
 BIAS_X = 89.5
 IREF_X = BIAS_X + 8.0
 CAPACITORS = [                                                 # net, rail, x, y, side, island, reach
@@ -278,44 +295,50 @@ CAPACITORS = [                                                 # net, rail, x, y
 BIAS_LINES = {"VBNC": 18.375, "VBN": 42.4, "VBP": VBP_Y, "VBPC": 63.4}
 RESISTORS = [("NDIODE", "VBNC", 130.0, 6.5), ("PDIODE", "VBPC", 134.0, 9.5)]
 RESISTOR_L = 300.0
+MIRROR_ROW = ["CASC", "VSS", "VBN", "VSS", "VBPC", "VSS", "VBN", "VSS", "CASC"]
+PAIR_ROW = ["VBP", "VDD", "VBNC", "VDD", "VBP"]
 
 
 def bias(cv):
     # NMOS mirror and cascode
-    left = Mos(cv, "n", BIAS_X - 3.66, 16.0, 2.0, 4.0, ["VSS", "VSS"], ["VSS"], "s")
-    mirror = Mos(cv, "n", BIAS_X, 16.0, 2.0, 4.0, ["CASC", "VSS", "VBN", "VSS", "VBPC"], ["VBN"] * 4, "nnnn")
-    right = Mos(cv, "n", BIAS_X + 10.8, 16.0, 2.0, 4.0, ["VSS", "VSS"], ["VSS"], "s")
+    left = Mos(cv, "n", BIAS_X - 3.66, 18.0, 2.0, 2.0, ["VSS", "VSS"], ["VSS"], "s")
+    mirror = Mos(cv, "n", BIAS_X, 18.0, 2.0, 2.0, MIRROR_ROW, ["VBN"] * 8, "n" * 8)
+    right = Mos(cv, "n", BIAS_X + 20.32, 18.0, 2.0, 2.0, ["VSS", "VSS"], ["VSS"], "s")
     xm5 = Mos(cv, "n", BIAS_X, 26.0, 2.0, 2.0, ["CASC", "VBP"], ["IREF"], "n")
     xm1 = Mos(cv, "n", BIAS_X + 4.76, 24.0, 2.0, 4.0, ["VBN", "IREF"], ["IREF"], "n")
-    xm8 = Mos(cv, "n", BIAS_X + 15.0, 16.0, 1.0, 4.0, ["NDIODE", "VSS"], ["NDIODE"], "n")
+    xm8 = Mos(cv, "n", BIAS_X + 24.5, 16.0, 1.0, 4.0, ["NDIODE", "VSS"], ["NDIODE"], "n")
     for device in (left, right):
         to_rail(cv, "VSS", device, [0, 1], 13.65)
         tie_dummies(cv, "VSS", device, [(0, 1)], "s")
-    to_rail(cv, "VSS", mirror, [1, 3], 13.65)
+    to_rail(cv, "VSS", mirror, [1, 3, 5, 7], 13.65)
     to_rail(cv, "VSS", xm8, [1], 13.65)
-    vbn_y = gate_bus(cv, "VBN", [(mirror, 0), (mirror, 3)], "n", 0.42)
+    vbn_y = gate_bus(cv, "VBN", [(mirror, 0), (mirror, 7)], "n", 0.42)
     cv.vwire("VBN", 1, mirror.strip(2), mirror.top, xm1.y, 0.3)
+    cv.vwire("VBN", 1, mirror.strip(6), mirror.top, vbn_y, 0.3)
     cv.vwire("CASC", 1, mirror.strip(0), mirror.top, xm5.y, 0.3)
+    cv.hwire("CASC", 2, 18.45, mirror.strip(0), mirror.strip(8))
     gate_bus(cv, "IREF", [(xm5, 0), (xm1, 0)], "n", right=IREF_X + 0.25)
     diode(cv, "IREF", xm1, 1, 0, "n")
     diode(cv, "NDIODE", xm8, 0, 0, "n")
-    tap(cv, "VSS", BIAS_X - 4.0, 13.3, BIAS_X + 18.0, 14.0, False)
+    tap(cv, "VSS", BIAS_X - 4.0, 13.3, BIAS_X + 27.0, 14.0, False)
     cv.vwire("VSS", 1, BIAS_X - 3.5, VSS_RAIL[0] + 1.0, 13.65)
 
     # PMOS mirror, VBP diode and VBNC, and the PDIODE diode
-    left = Mos(cv, "p", BIAS_X - 3.66, 36.0, 2.0, 12.0, ["VDD", "VDD"], ["VDD"], "n")
-    pair = Mos(cv, "p", BIAS_X, 36.0, 2.0, 12.0, ["VBP", "VDD", "VBNC"], ["VBP"] * 2, "ss")
-    right = Mos(cv, "p", BIAS_X + 6.04, 36.0, 2.0, 12.0, ["VDD", "VDD"], ["VDD"], "n")
-    xm10 = Mos(cv, "p", BIAS_X + 11.0, 36.0, 1.0, 12.0, ["PDIODE", "VDD"], ["PDIODE"], "s")
+    left = Mos(cv, "p", BIAS_X - 3.66, 39.0, 2.0, 6.0, ["VDD", "VDD"], ["VDD"], "n")
+    pair = Mos(cv, "p", BIAS_X, 39.0, 2.0, 6.0, PAIR_ROW, ["VBP"] * 4, "ssss")
+    right = Mos(cv, "p", BIAS_X + 10.8, 39.0, 2.0, 6.0, ["VDD", "VDD"], ["VDD"], "n")
+    xm10 = Mos(cv, "p", BIAS_X + 15.0, 36.0, 1.0, 12.0, ["PDIODE", "VDD"], ["PDIODE"], "s")
     for device in (left, right):
         to_rail(cv, "VDD", device, [0, 1], 49.65)
         tie_dummies(cv, "VDD", device, [(0, 1)], "n")
-    to_rail(cv, "VDD", pair, [1], 49.65)
+    to_rail(cv, "VDD", pair, [1, 3], 49.65)
     to_rail(cv, "VDD", xm10, [1], 49.65)
-    vbp_y = gate_bus(cv, "VBP", [(pair, 0), (pair, 1)], "s", 0.42, left=pair.strip(0) - 0.15)
-    cv.vwire("VBP", 1, pair.strip(0), pair.y, vbp_y, 0.3)
+    vbp_y = gate_bus(cv, "VBP", [(pair, 0), (pair, 3)], "s", 0.42, left=pair.strip(0) - 0.15,
+                     right=pair.strip(4) + 0.15)
+    for strip in (0, 4):
+        cv.vwire("VBP", 1, pair.strip(strip), pair.y, vbp_y, 0.3)
     diode(cv, "PDIODE", xm10, 0, 0, "s")
-    tap(cv, "VDD", BIAS_X - 4.0, 49.3, BIAS_X + 13.5, 50.0, True)
+    tap(cv, "VDD", BIAS_X - 4.0, 49.3, BIAS_X + 17.5, 50.0, True)
     cv.vwire("VDD", 1, BIAS_X - 3.5, 49.65, VDD_RAIL[1] - 1.0)
 
     # risers to the bias lines
@@ -325,8 +348,8 @@ def bias(cv):
     pads(cv, "VBP", [(xm5.strip(1), 27.0), (xm5.strip(1), vbp_y)])
     cv.vwire("VBNC", 3, pair.strip(2), BIAS_LINES["VBNC"], 42.0)
     pads(cv, "VBNC", [(pair.strip(2), 42.0)])
-    cv.vwire("VBPC", 3, mirror.strip(4), 18.0, BIAS_LINES["VBPC"])
-    pads(cv, "VBPC", [(mirror.strip(4), 18.0)])
+    cv.vwire("VBPC", 3, mirror.strip(4), 19.55, BIAS_LINES["VBPC"])
+    pads(cv, "VBPC", [(mirror.strip(4), 19.55)])
     cv.metal("IREF", 3, IREF_X - 0.25, 0.0, IREF_X + 0.25, 28.665)
     pads(cv, "IREF", [(IREF_X, 28.415)])
     for net, x in [("VBN", BIAS_X + 1.0), ("VBP", xm5.strip(1)), ("VBNC", pair.strip(2)), ("VBPC", mirror.strip(4))]:
@@ -346,8 +369,8 @@ def bias(cv):
         cv.stack(high, end, BIAS_LINES[high], 4, 4)
 
     # wells
-    cv.box("NWell", BIAS_X - 4.5, 34.8, BIAS_X + 14.3, 50.7)
-    cv.box("ThickGateOx", BIAS_X - 4.5, 12.8, BIAS_X + 17.5, 50.7)
+    cv.box("NWell", BIAS_X - 4.5, 34.8, BIAS_X + 18.3, 50.7)
+    cv.box("ThickGateOx", BIAS_X - 4.5, 12.8, BIAS_X + 27.5, 50.7)
 
     # capacitors and bias lines
     for net, rail, x, y, side, island, reach in CAPACITORS:

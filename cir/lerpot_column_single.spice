@@ -10,6 +10,7 @@
 
 .subckt lerpot_column_single VDD VSS VREF IREF IN0 GAIN1 GAIN0
 + TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 ROW0 OUT
++ gsel3=108f gsel=63f gselb3=198f gselb=105f selwire=0.54p
 
 * FOOT
 xfoot IREF GAIN1 GAIN0 GSEL3 GSEL2 GSEL1 GSEL0 GSELB3 GSELB2 GSELB1 GSELB0
@@ -25,14 +26,14 @@ cidlesn SN4 VSS 66f
 cidledn DN4 VSS 66f
 cidlesp SP4 VSS 66f
 cidledp DP4 VSS 66f
-cidlegsel3 GSEL3 VSS 108f
-cidlegsel2 GSEL2 VSS 63f
-cidlegsel1 GSEL1 VSS 63f
-cidlegsel0 GSEL0 VSS 63f
-cidlegselb3 GSELB3 VSS 198f
-cidlegselb2 GSELB2 VSS 105f
-cidlegselb1 GSELB1 VSS 105f
-cidlegselb0 GSELB0 VSS 105f
+cidlegsel3 GSEL3 VSS {gsel3}
+cidlegsel2 GSEL2 VSS {gsel}
+cidlegsel1 GSEL1 VSS {gsel}
+cidlegsel0 GSEL0 VSS {gsel}
+cidlegselb3 GSELB3 VSS {gselb3}
+cidlegselb2 GSELB2 VSS {gselb}
+cidlegselb1 GSELB1 VSS {gselb}
+cidlegselb0 GSELB0 VSS {gselb}
 cidlevbn VBN VSS 240f
 cidlevbp VBP VSS 2.64p
 cidlevref VREF VSS 0.93p
@@ -80,14 +81,16 @@ rdp3 DP3 DP4 70.5
 cdp4 DP4 VSS 136f
 
 * SHARED LINES
-cwgsel3 GSEL3 VSS 0.54p
-cwgsel2 GSEL2 VSS 0.54p
-cwgsel1 GSEL1 VSS 0.54p
-cwgsel0 GSEL0 VSS 0.54p
-cwgselb3 GSELB3 VSS 0.54p
-cwgselb2 GSELB2 VSS 0.54p
-cwgselb1 GSELB1 VSS 0.54p
-cwgselb0 GSELB0 VSS 0.54p
+* The select lines' idle gates and wire are parameters, so that a bench can load them as
+* four drawn rows or as 32. The defaults are the estimate above.
+cwgsel3 GSEL3 VSS {selwire}
+cwgsel2 GSEL2 VSS {selwire}
+cwgsel1 GSEL1 VSS {selwire}
+cwgsel0 GSEL0 VSS {selwire}
+cwgselb3 GSELB3 VSS {selwire}
+cwgselb2 GSELB2 VSS {selwire}
+cwgselb1 GSELB1 VSS {selwire}
+cwgselb0 GSELB0 VSS {selwire}
 cwvbn VBN VSS 0.54p
 cwvbp VBP VSS 0.54p
 cwvref VREF VSS 0.54p

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from lerpot.benches.function import row_waveform
-from lerpot.benches.modechange import TRIM_GAP, sequence, trim_steps
+from lerpot.benches.modechange import GAIN_GAP, TRIM_GAP, sequence, trim_steps
 from lerpot.measure import MeasureError, at, excursion, largest_step, mean_after, settling_time
 
 RAMP_TIME = [0.0, 1e-6, 2e-6, 3e-6]
@@ -165,4 +165,4 @@ def test_trim_bits_change_one_at_a_time_from_the_top():
 def test_gain_pins_switch_together_ahead_of_the_trim():
     assert sequence((1e6, 16), (100e3, 16)) == [(0, {"gain1": False, "gain0": False})]
     assert sequence((200e3, 16), (500e3, 17)) == [(0, {"gain1": True, "gain0": False}),
-                                                  (TRIM_GAP, {"trim0_0": True})]
+                                                  (GAIN_GAP, {"trim0_0": True})]

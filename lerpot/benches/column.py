@@ -33,9 +33,13 @@ class Column:
     """The column with its bench sources: supplies, electrodes, input currents, logic pins.
 
     With single set, channels 1 to 3 are left out (lerpot_column_single), for benches that
-    read channel 0 alone."""
+    read channel 0 alone. lines then gives that level's select line loads by parameter name
+    (gsel3, gsel, gselb3, gselb, selwire), in farads; its own defaults hold otherwise."""
 
-    def __init__(self, log_name, start=True, single=False):
+    def __init__(self, log_name, start=True, single=False, lines=None):
+        self.line_loads = lines
+        if lines is not None and not single:
+            raise SpiceError("the select lines' loads can be set on the single channel only")
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.temp = float(environment("SIGNOFF_TEMP"))
         self.vref = self.vdd / 2
@@ -52,6 +56,10 @@ class Column:
         self.transients = 0
 
     def _deck(self, header, netlist, start):
+        # signoff writes a row's at values into the header as parameters, and a word such as
+        # lines=four stops the deck from loading. The bench takes it from the environment.
+        if self.line_loads is not None:
+            header = re.sub(r"(?im)^\.param\s+lines\s*=.*$", "", header)
         parts = [f"lerpot column, {Path(environment('SIGNOFF_DIR')).name}", header, netlist]
         level = "lerpot_column_single" if len(self.channels) == 1 else "lerpot_column"
         levels = [f"cir/{level}.spice", "benches/randles.spice"]
@@ -96,7 +104,8 @@ class Column:
         ports += ["gain1", "gain0"]
         ports += [f"trim{channel}_{bit}" for channel in self.channels for bit in range(4, -1, -1)]
         ports += [f"row{channel}" for channel in self.channels] + ["out"]
-        lines += ["* COLUMN", "xcol " + " ".join(ports) + f" {level}", "cout out 0 10p"]
+        loads = "".join(f" {name}={farads:.6g}" for name, farads in (self.line_loads or {}).items())
+        lines += ["* COLUMN", "xcol " + " ".join(ports) + f" {level}{loads}", "cout out 0 10p"]
         return "\n".join(lines)
 
     # STEADY SETTINGS

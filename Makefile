@@ -49,8 +49,11 @@ trim: netlists
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # SAVED OPERATING POINTS
-# The column benches start from these. Remake them after a change to the column's bias.
-start: netlists
+# The column benches start from these. Remake them after a change to the column's bias or
+# to a drawn cell. The start bench's configuration is written from $(CONFIG) first, so that
+# it simulates the same cells, drawn ones from their extraction.
+start: netlists extracted
+	$(PYTHON) -m lerpot.benches.start configure
 	@for corner in tt ss ff; do \
 	  signoff sim benches/start/start.toml start --corner $$corner \
 	    --out build/signoff/start_$$corner || exit 1; \
@@ -104,20 +107,29 @@ check: netlists layout extracted test
 
 # LAYOUT
 # The kit's PCells load only inside the KLayout application, with the kit's technology path.
+# The foot takes the channel's column lines from its scripts.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout: build/gds/lerpot_channel.gds
+layout: build/gds/lerpot_channel.gds build/gds/lerpot_foot.gds
 
-build/gds/lerpot_channel.gds: layout/lerpot_channel.py $(wildcard layout/amplifier.py)
+build/gds/lerpot_channel.gds: layout/lerpot_channel.py layout/amplifier.py layout/draw.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/lerpot_channel.py -rd out=$@
 
+build/gds/lerpot_foot.gds: layout/foot.py layout/lerpot_channel.py layout/amplifier.py layout/draw.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/foot.py -rd out=$@
+
 # Magic extracts every finger as a transistor of its own. Joining them again gives the
 # column benches a quarter of the devices to solve.
-extracted: build/extracted/lerpot_channel.fingers.spice
+extracted: build/extracted/lerpot_channel.fingers.spice build/extracted/lerpot_foot.fingers.spice
 
 build/extracted/lerpot_channel.fingers.spice: build/gds/lerpot_channel.gds build/netlist/lerpot_channel.spice lerpot/fingers.py
 	signoff extract signoff/channel.toml lerpot_channel
 	$(PYTHON) -m lerpot.fingers build/extracted/lerpot_channel.spice $@
+
+build/extracted/lerpot_foot.fingers.spice: build/gds/lerpot_foot.gds build/netlist/lerpot_foot.spice lerpot/fingers.py
+	signoff extract signoff/foot.toml lerpot_foot
+	$(PYTHON) -m lerpot.fingers build/extracted/lerpot_foot.spice $@
 
 layout-plot: doc/channel_layout.png
 

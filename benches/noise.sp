@@ -7,10 +7,10 @@ lerpot noise: channel 0 input-referred current noise at 1 MOhm, 10 Hz to 5 kHz, 
 
 * The drawn channel leaves trim nodes on off switches alone, which made the first
 * matrix singular. A 1 Tohm shunt on every node draws 1.65 pA at VREF. KLU stays out,
-* since it breaks .noise. Source stepping alone finds the same operating point as gmin
-* stepping in a third of the time or less (18 s against 66 s at tt, 39 s against 113 s
-* at ss).
-.option rshunt=1e12 noopiter gminsteps=0
+* since it breaks .noise. Source stepping alone failed once the foot was drawn and fell
+* back to a transient operating point, so ngspice's default order is kept: Newton's
+* method from the saved operating point above, then gmin stepping.
+.option rshunt=1e12
 
 .param gainbits=1
 
@@ -96,32 +96,35 @@ foreach gain 1m 100k
 
   * PIN NOISE
   * 100 nV/rtHz on VREF or RE in band, referred to the input at each frequency as
-  * irn_pa is, and 15 nV/rtHz from 5 kHz to 20 MHz in a sample. The band stops at
-  * the last point below 5 kHz (4.79 kHz).
+  * irn_pa is, and 15 nV/rtHz from 5 kHz to 20 MHz in a sample. The sweep has no point
+  * at 5 kHz, so the stretch from the last point below it (4.79 kHz) is taken at that
+  * point's density, added to the band and taken off the sample.
   let kelvin = @rref[temp] + 273.15
   let f = frequency
   let last = length(f) - 1
   let split = floor(mean(f le 5k) * length(f) - 0.5)
+  let stretch = 5k - f[split]
   let vref_squared = onoise_rref^2 / (4 * boltz * kelvin * 1k)
   let re_squared = onoise_rre^2 / (4 * boltz * kelvin * 1)
   let vref_sample = integ(vref_squared)
   let re_sample = integ(re_squared)
-  let vref_sample_{$gain}_na = 15n * sqrt(vref_sample[last] - vref_sample[split]) / transimpedance * 1e9
-  let re_sample_{$gain}_na = 15n * sqrt(re_sample[last] - re_sample[split]) / transimpedance * 1e9
+  let vref_sample_{$gain}_na = 15n * sqrt(vref_sample[last] - vref_sample[split] - vref_squared[split] * stretch) / transimpedance * 1e9
+  let re_sample_{$gain}_na = 15n * sqrt(re_sample[last] - re_sample[split] - re_squared[split] * stretch) / transimpedance * 1e9
   print vref_sample_{$gain}_na
   print re_sample_{$gain}_na
   if $gain = 1m
     * IN BAND
-    * The 1 M sweep serves the in-band noise too. Its last point below 5 kHz lies at
-    * 4.79 kHz, so the band is finished to 5 kHz at that point's density.
+    * The 1 M sweep serves the in-band noise too, finished to 5 kHz as above.
     let band = integ(inoise_spectrum^2)
-    let irn_pa = sqrt(band[split] + inoise_spectrum[split]^2 * (5k - f[split])) * 1e12
+    let irn_pa = sqrt(band[split] + inoise_spectrum[split]^2 * stretch) * 1e12
     print irn_pa
     let gain_squared = (onoise_spectrum / inoise_spectrum)^2
-    let vref_band = integ(vref_squared / gain_squared)
-    let re_band = integ(re_squared / gain_squared)
-    let vref_band_pa = 100n * sqrt(vref_band[split]) * 1e12
-    let re_band_pa = 100n * sqrt(re_band[split]) * 1e12
+    let vref_input = vref_squared / gain_squared
+    let re_input = re_squared / gain_squared
+    let vref_band = integ(vref_input)
+    let re_band = integ(re_input)
+    let vref_band_pa = 100n * sqrt(vref_band[split] + vref_input[split] * stretch) * 1e12
+    let re_band_pa = 100n * sqrt(re_band[split] + re_input[split] * stretch) * 1e12
     print vref_band_pa
     print re_band_pa
   end

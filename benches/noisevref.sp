@@ -7,9 +7,10 @@ lerpot noisevref: channel 0 input-referred noise at 1 MOhm with VREF from the ap
 
 * The drawn channel leaves trim nodes on off switches alone, which made the first
 * matrix singular. A 1 Tohm shunt on every node draws 1.65 pA at VREF. KLU stays out,
-* since it breaks .noise. Source stepping alone finds the same operating point as gmin
-* stepping in a third of the time or less.
-.option rshunt=1e12 noopiter gminsteps=0
+* since it breaks .noise.
+* Source stepping alone failed once the foot was drawn and fell back to a transient
+* operating point in a wrong state, so ngspice's default order is kept.
+.option rshunt=1e12
 
 .param supplynoise=1u rhiss=1k
 

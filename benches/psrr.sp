@@ -6,9 +6,10 @@ lerpot psrr: channel 0 output ripple referred to the input per volt of supply ri
 .include benches/start/column.spice
 
 * The drawn channel leaves trim nodes on off switches alone, which made the first
-* matrix singular. A 1 Tohm shunt on every node draws 1.65 pA at VREF. Source stepping
-* alone finds the same operating point as gmin stepping in a third of the time or less.
-.option rshunt=1e12 noopiter gminsteps=0
+* matrix singular. A 1 Tohm shunt on every node draws 1.65 pA at VREF.
+* Source stepping alone failed once the foot was drawn and fell back to a transient
+* operating point in a wrong state, so ngspice's default order is kept.
+.option rshunt=1e12
 
 .param gainbits=1 ripple=0
 

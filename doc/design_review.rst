@@ -288,7 +288,8 @@ was eased.
      - minor
      - The colbuf testbench keeps the leaves and the fault stays; the foot's own row reads the
        extracted foot.
-     - The miller_digits_swapped fault in CI. The foot's row: not built yet.
+     - The miller_digits_swapped fault in CI, whose build remakes the buffer's netlist alone.
+       The foot configuration's row foot_colbuf_pm on the extracted foot.
    * - DR28
      - With VREF up before the references, RE sits near 0 V and every electrode sees +1.5 to
        +1.8 V, and with every row low in reset OUT sits at a rail.
@@ -304,6 +305,71 @@ was eased.
      - The datasheet states that gain and trim change during the hold between scans, and the
        recovery after each. The gain decoder's outputs are starved to about 2 us edges, and the trim bits change one at a time from TRIMk_4 down, 2 us apart.
      - The modechange testbench's rows at tt, ss and ff.
+
+Review of the accuracy work
+---------------------------
+
+The landing that added the trim-once, low-Rs, divider-VREF, per-sample noise, supply-rejection
+and mode-change rows was read with a clean-clone CI run of it, and with runs outside the
+project that loaded the decoder with one channel instead of four and ran the PDK's antenna
+deck on the channel. One more pass checked the fixes against the plan by hand calculation on
+the decoder's netlist and the column levels, and found DR33 and DR34. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30
+     - The starved decoder's limiters (0.45 x 30 um P, 0.45 x 100 um N, gates at the rails)
+       put their channel charge on the select lines as they turned on. With one channel on
+       the decoder a gain change kicked GSEL3 to 5.14 V and moved IN by 29.5 mV at ff, and a
+       drawn four-row column's own lines (about 0.2 pF) would have seen about 0.45 V beyond
+       the rail.
+     - moderate
+     - The decoder was redrawn. Each select line has its own current-starved inverter, with
+       0.45 um switches on the line and 2 um current sources on the rails, mirrored from a
+       reference inside the decoder whose only long device sits on a static node. The
+       reference runs from the rails, so the lines are defined before IREF arrives. A MIM on
+       every line (0.5 pF on GSEL, 1 pF on GSELB) narrows the spread of edge times between
+       four and 32 channels.
+     - The modechange testbench at both ends of the lines' load (four drawn rows, and 32
+       channels' gates with the 3.2 mm line) at tt, ss and ff: rows select_lines (at most
+       0.2 V beyond either rail) and the six mode-change rows. A power-up run outside CI with
+       IREF 100 us late.
+   * - DR31
+     - The rule that keeps a trim change within 25 mV on IN (trim bits one at a time from
+       TRIMk_4 down, 2 us apart, gain bits together, only in the hold) stood in the datasheet
+       alone, while the controller would load every bit at a frame boundary.
+     - serious
+     - The controller applies a new gain and trim in the hold in that order.
+     - The controller bench and a mixed-signal run: not built yet.
+   * - DR32
+     - No antenna check had been made on a drawn cell.
+     - minor
+     - The PDK's KLayout antenna deck runs alone on every drawn cell as a command testbench.
+     - The antenna testbench on the channel and the foot, row antennas (no violation).
+   * - DR33
+     - A gain change followed by a trim change 2 us later lands the trim steps on select lines
+       that are still moving, because GSELB followed GSEL through a second starved stage. The
+       two excursions add to 21.2 mV at ff.
+     - moderate
+     - GSEL and GSELB each come from their own starved stage, driven at the same moment. The
+       trim steps start 16 us after the gain bits, which the controller will follow.
+     - The combined change (1 M at code 16 to 100 k at code 15 in that order) at both loads,
+       rows combined_change_in and combined_change_settle. The controller's order: not built
+       yet.
+   * - DR34
+     - RST_N defined every output at once, so a reset while recording would switch every
+       trim and gain bit together, about 43 mV on IN.
+     - minor
+     - The applied gain and trim keep their values through RST_N, or the datasheet allows
+       RST_N only at power-up and in the hold.
+     - The controller's reset test and the datasheet's reset section: not built yet.
 
 Runs outside CI
 ---------------

@@ -1,0 +1,3 @@
+[library]
+cells = ["lerpot_unit", "lerpot_opamp"]
+schematic = "build/netlist/{cell}.spice"

@@ -1,0 +1,2 @@
+[spice]
+options = "method=gear reltol=1e-4"

@@ -67,6 +67,18 @@ figure here is from the schematic: from a block's own testbench while it was bei
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel
   stays as it is. The trim bits change one at a time from TRIMk_4 down, 2 us apart, which
   gives 11.1 mV, and the controller will follow that order.
+- **A four-row column's select lines would have swung 0.93 V beyond the rails.** The
+  starved decoder's limiters were 30 um and 100 um long with their gates at the rails, and
+  their channel charge reached the lines as they turned on. On the modechange testbench's
+  four-row load the old decoder gave 0.93 V and 0.42 to 0.71 us edges at tt (schematic foot).
+  The output stages are now current-starved inverters with 0.45 um switches on the line and
+  2 um current sources on the rails, mirrored from a reference inside the decoder, and the
+  lines stay within 7 mV of the rails.
+- **The first starved decoder moved IN by 36.3 mV.** Without a capacitor of its own and with
+  a reference of about 2.4 uA, its lines swung in 0.08 to 0.1 us on the four-row load. The
+  closing tap joins O to a node about I x dR away, and Cf carries that jump onto IN. A MIM on
+  every line (0.5 pF on GSEL, 1 pF on GSELB) and half the current (the reference's long device
+  from 20 um to 40 um) gave 5.4 mV at tt.
 
 ## Column buffer and bias
 
@@ -204,6 +216,13 @@ figure here is from the schematic: from a block's own testbench while it was bei
   before any vector of that name existed is an error in ngspice's control language. The
   vector is now made in the const plot before the first analysis, as the settled outputs
   are, and the bench prints the step it makes (2.000 V at ff, where it was 1.81 V).
+- **Every column deck stopped on a nodeset after the foot became one instance.** The saved
+  start still named the shared blocks' nets at the column level (v(xcol.vbnc)), and in a deck a
+  nodeset on a missing net is an error. The saved points were made again, and a new start must
+  follow every change of the column's hierarchy.
+- **The mode-change bench would not load with its line load.** The row's value reaches the
+  header as `.param lines=four`, and ngspice stopped on the undefined parameter four. The bench
+  reads the value from the environment and leaves that one header line out.
 
 ## Model
 
@@ -227,6 +246,17 @@ figure here is from the schematic: from a block's own testbench while it was bei
   result.
 - **Noise tests passed with any value.** `pytest.approx` allows 1e-12 absolute by default,
   the size of a density in A/rtHz. Those tests now pass `abs=0`.
+
+## Foot layout
+
+- **Seven latch-up errors (LU.a) in the class-AB control.** Its PMOS row lay more than 20 um
+  from any n-well tap. A VDD tap row now runs beside it, with its own way to the rail.
+- **MIRROR came out as two nets.** The summing stage mirror's gate bus started right of the
+  MIRROR riser and missed it. The bus now reaches the riser.
+- **G1B and G0B were left unconnected.** Their tracks in the decoder's channel started right
+  of the input inverters. They now start at each inverter's output strip.
+- **Pin errors on Metal4 before the decoder was drawn.** The GSEL labels had no metal under
+  them until the decoder's lines reached the top edge.
 
 ## Faults
 

@@ -131,9 +131,12 @@ build/extracted/lerpot_foot.fingers.spice: build/gds/lerpot_foot.gds build/netli
 	signoff extract signoff/foot.toml lerpot_foot
 	$(PYTHON) -m lerpot.fingers build/extracted/lerpot_foot.spice $@
 
-layout-plot: doc/channel_layout.png
+layout-plot: doc/channel_layout.png doc/foot_layout.png
 
 doc/channel_layout.png: build/gds/lerpot_channel.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
+
+doc/foot_layout.png: build/gds/lerpot_foot.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd out=$@
 
 # MODEL
@@ -149,6 +152,7 @@ voltammogram: build/model/$(CORNER).json
 # DATASHEET
 # Curves and tables come from the last whole sign-off run (make check) and the model.
 RUN ?= build/signoff/lerpot
+FOOT_RUN ?= build/signoff/foot
 RUN_NAME ?= the sign-off run of $(shell git rev-parse --short HEAD)
 SOURCE := extracted layout
 
@@ -162,7 +166,7 @@ plots: build/model/tt.json
 	$(PYTHON) -m lerpot.plots voltammogram $< doc/voltammogram.png
 
 datasheet:
-	$(PYTHON) -m lerpot.datasheet $(RUN) doc/datasheet.md "$(RUN_NAME)"
+	$(PYTHON) -m lerpot.datasheet $(RUN) $(FOOT_RUN) doc/datasheet.md "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -304,7 +304,8 @@ was eased.
      - moderate
      - The datasheet states that gain and trim change during the hold between scans, and the
        recovery after each. The gain decoder's outputs are starved to about 2 us edges, and the trim bits change one at a time from TRIMk_4 down, 2 us apart.
-     - The modechange testbench's rows at tt, ss and ff.
+     - The modechange testbench's rows at tt, ss and ff, at both ends of the select lines'
+       load.
 
 Review of the accuracy work
 ---------------------------
@@ -430,6 +431,19 @@ Runs outside CI
   channel's (its second pole stays below the GBW, as the transistor op-amp's does with its
   channel load); ``make typ`` runs every testbench of the configuration and ``make test``
   builds the layout that its tests read.
+- DR30: the old decoder on the modechange testbench's four-row load put the select lines
+  0.93 V beyond the rails at tt, with 0.42 to 0.71 us edges (schematic foot). A short deck of
+  the new decoder, the bias and the two end loads, with VDD ramped from 0 in 20 us, the gain
+  pins following it through 1 k and IREF stepping to 10 uA at 120 us, brought every line
+  within 5% of its level by 13 to 16 us on four rows and 19 to 24 us on 32 channels at tt, ss
+  and ff, at 1 M and 100 k, at most 0.9 mV beyond the rails, about 100 us before VBN rose. At
+  the 32-channel load at ss the lines were within 1% of VDD 8.4 us after the gain bits, ahead
+  of the trim steps at 16 us (DR33). The project's power-up testbench also passed with the new
+  decoder at every corner. These are runs of the schematic decoder outside CI.
+- DR33: the trim change from 16 to 15 made alone at 100 k puts 24.7 mV on IN at ff (a
+  ``signoff sim`` run of the modechange testbench with the extracted foot), the same as the
+  combined change, so the combined change's margin belongs to the trim drivers and not to the
+  decoder, whose lines move IN by at most 7.2 mV in the first 16 us.
 
 Found sound
 -----------

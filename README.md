@@ -40,12 +40,13 @@ Front-End for FSCV Recordings of Dopamine* (Sections II-A to II-C) to this PDK. 
 | lerpot_unit | xschem | 73.7 k rppd base and five trim elements with series and bypass TGs |
 | lerpot_taps | xschem | four force TGs and four sense TGs |
 | lerpot_trimdrv | xschem | five inverters making TRIMB from TRIM |
-| lerpot_gaindec | xschem | GAIN1..0 to one-hot GSEL3..0 and GSELB3..0, with current-starved outputs that swing in about 2 us |
+| lerpot_gaindec | xschem | GAIN1..0 to one-hot GSEL3..0 and GSELB3..0, each line from its own current-starved inverter fed by a reference inside the decoder, with a MIM on every line |
 | lerpot_muxhalf | xschem | a channel's non-inverting input devices, half tails and row switches |
 | lerpot_colbuf | xschem | shared inverting half, dummy row switches, summing stage, class-AB output |
 | lerpot_bias | xschem | IREF mirror making VBN, VBP and the cascode lines |
-| lerpot_channel | SPICE, layout | one channel's leaves and its estimated wire loads; drawn by `layout/` |
-| lerpot_column | SPICE | four channels, 28 off mux halves, the column lines of 32 rows, buffer, bias, decoder |
+| lerpot_channel | SPICE, layout | one channel's leaves and its estimated wire loads; drawn by `layout/lerpot_channel.py` |
+| lerpot_foot | SPICE, layout | the bias, the gain decoder and the column buffer under the channels; drawn by `layout/foot.py` |
+| lerpot_column | SPICE | four channels, 28 off mux halves, the column lines of 32 rows, and the foot |
 
 ## Ports of lerpot_column
 
@@ -63,48 +64,61 @@ Front-End for FSCV Recordings of Dopamine* (Sections II-A to II-C) to this PDK. 
 ## Results
 
 The column figures below come from the sign-off run that `.ci/run` made on a clean clone of
-commit dd61c29, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
-70 C, fast passives). Every column bench simulates the drawn channel as extracted (Magic's
-capacitance, with each transistor's fingers joined), while the column buffer, bias, decoder and
-off mux halves stay schematic, with estimated wire loads. The trim, drift and mode-change
-benches read channel 0 on a column whose three idle channels are their off mux halves and
-their measured gate loads (`cir/lerpot_column_single.spice`), which gave the whole column's
-figures within 2e-5% in `signoff sim` runs outside CI at tt, ss and ff on the extracted
-channel. The column buffer's own bench holds no channel and is all schematic. Trim rows take
-20 mismatch samples a corner at 27 C. Worst means nearest the limit. The datasheet
-(`doc/datasheet.md`) gives every row with its typical value, and the curves.
+commit a652752, at the corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, slow passives) and ff (3.6 V,
+70 C, fast passives). Every column bench simulates the drawn channel and the drawn foot (bias,
+gain decoder and column buffer) as extracted (Magic's capacitance, with each transistor's
+fingers joined), while the off mux halves and the 32-row lines stay schematic estimates. The
+trim, drift and mode-change benches read channel 0 on a column whose three idle channels are
+their off mux halves and their measured gate loads (`cir/lerpot_column_single.spice`), which
+gave the whole column's figures within 2e-5% in `signoff sim` runs outside CI at tt, ss and ff
+on the extracted channel. The column buffer's own bench holds no channel and is all
+schematic, and the foot's own row reads the extracted foot. Trim rows take 20 mismatch samples
+a corner at 27 C. Worst means nearest the limit. The datasheet (`doc/datasheet.md`) gives
+every row with its typical value, and the curves.
 
 | Figure | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Trimmed transimpedance error, 100 k | +-1.5% | +0.40% | ss, sample 17 | extracted | met |
-| Trimmed transimpedance error, 1 M | +-1.5% | +0.29% | ss, sample 6 | extracted | met |
+| Trimmed transimpedance error, 100 k | +-1.5% | -0.34% | ff, sample 16 | extracted | met |
+| Trimmed transimpedance error, 1 M | +-1.5% | -0.29% | ff, sample 13 | extracted | met |
 | Trim code | 1 to 30 | 10 to 23 | ss, ff | extracted | met |
-| Offset before trim | reported | -3.7 to +2.9 mV | | extracted | stretch |
+| Offset before trim | reported | -2.4 to +5.1 mV | | extracted | stretch |
 | Input-referred noise, 10 Hz to 5 kHz, 1 M | at most 150 pA rms | 34.7 pA rms | ff | extracted | met |
 | Closed-loop bandwidth, 100 k / 200 k / 500 k / 1 M | at least 5 kHz | 64.2 / 35.1 / 14.4 / 7.25 kHz | ss | extracted | met |
-| Loop phase margin, 100 k / 200 k / 500 k / 1 M | at least 50 deg | 115.4 / 115.5 / 116.6 / 116.8 deg | ff | extracted | met |
+| Loop phase margin, 100 k / 200 k / 500 k / 1 M | at least 50 deg | 115.5 / 115.6 / 116.7 / 116.9 deg | ff | extracted | met |
 | Channel loop phase margin alone, 100 k | at least 50 deg | 115.4 deg | ff | extracted | met |
 | Column buffer phase margin, low, middle and high input, 10 pF | at least 45 deg | 58.0 deg | ff, low input | schematic | met |
+| Column buffer phase margin of the drawn foot, low, middle and high input, 10 pF | at least 45 deg | 58.1 deg | ff | extracted foot | met |
 | Nonlinearity over +-5 uA at 100 k | at most 0.5% FS | 0.0088% FS | ss | extracted | met |
-| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.050 mV | ff | extracted | met |
-| Column supply current | at most 400 uA | 326.2 uA | tt | extracted | met |
-| Trimmed, multiplexed channel error, typical | at most 2% FS | 0.099% FS | tt | extracted | met |
+| Settling 1.2 us into a row slot after a 2 V step | at most 1 mV | 0.077 mV | tt | extracted | met |
+| Column supply current | at most 400 uA | 325.0 uA | tt | extracted | met |
+| Trimmed, multiplexed channel error, typical | at most 2% FS | 0.100% FS | tt | extracted | met |
 | Trimmed, multiplexed channel error, every corner | at most 3% FS | 0.63% FS | ss | extracted | met |
 | Model against transistors, codes 0, 15, 16, 31 at 100 k and 1 M | +-1% | -0.025% | ff | model against extracted | met |
 | Adjacent-channel isolation, 625 Hz, 1 M | at least 80 dB | 75.2 dB | ss | extracted | stretch, missed |
 | Trimmed gain drift from 27 C, 100 k / 1 M | +-1% | +0.99% / +0.99% | ss at 70 C | extracted | stretch, met |
-| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0021 / 0.0010 mV | ss / ff | extracted | met |
-| Trimmed once at 27 C and 3.3 V, read at 3.0 and 3.6 V, 0 and 70 C, 100 k / 1 M (project row) | +-3% | +1.25% / +1.27% | tt at 70 C, 3.0 V | extracted | met |
-| Loop phase margin at 100 k with 320 ohm / 10 ohm of Rs (project rows) | at least 50 deg | 68.7 / 55.5 deg | ff | extracted | met |
+| Power-up from 0 V, O and OUT from the operating point (project row) | at most 1 mV | 0.0014 / 0.0009 mV | tt / ff | extracted | met |
+| Trimmed once at 27 C and 3.3 V, read at 3.0 and 3.6 V, 0 and 70 C, 100 k / 1 M (project row) | +-3% | +1.25% / +1.27% | tt at 70 C | extracted | met |
+| Loop phase margin at 100 k with 320 ohm / 10 ohm of Rs (project rows) | at least 50 deg | 68.5 / 55.4 deg | ff | extracted | met |
 | Noise with VREF from the application divider, 1 uV/rtHz on VDD (project row) | at most 150 pA rms | 34.5 pA rms | ff | extracted | met |
-| Excursion of IN, gain 1 M to 100 k / back / trim 16 to 15 (project rows) | at most 25 mV | 5.8 / 1.8 / 15.3 mV | ff | extracted | met |
-| OUT within 1 mV after each of those changes (project rows) | at most 500 us | 21.6 / 137.3 / 60.7 us | ss | extracted | met |
+| Excursion of IN, gain 1 M to 100 k / back / trim 16 to 15 (project rows) | at most 25 mV | 7.2 / 0.73 / 14.9 mV | ff four rows / ss 32 rows / ff | extracted | met |
+| OUT within 1 mV after each of those changes (project rows) | at most 500 us | 25.4 / 137.3 / 60.7 us | ss | extracted | met |
+| Combined change, 1 M at code 16 to 100 k at code 15: excursion of IN / OUT within 1 mV (project rows) | at most 25 mV / 500 us | 24.7 mV / 27.1 us | ff four rows / ss 32 rows | extracted | met |
+| Select lines beyond either rail over every change (project row) | at most 0.2 V | 6.7 mV | ff, four rows | extracted | met |
+| Antenna violations, channel and foot (project row) | 0 | 0 | | drawn | met |
 
-The channel loop row comes from the channel's own configuration in the same run, which also
-passed DRC, LVS and the planted layout fault. Both planted circuit faults were caught in the
-same run: a trim element drawn at half its length in the unit's schematic moved the model row
-out of its limit, and the column buffer's Miller capacitors drawn at 13.1 um instead of
-31.1 um took its phase margin below 45 deg.
+The mode-change rows run at both ends of the select lines' load: the lines of a drawn
+four-row column (four channels' gates) and the gates of 32 channels with the 3.2 mm line
+(about 1.7 pF on each GSEL line and 2.7 pF on each GSELB line). The combined change meets its
+row by 0.3 mV at ff. The trim step from 16 to 15 made alone at 100 k gives the same 24.7 mV, so
+that margin belongs to the trim drivers of the drawn channel, not to the decoder.
+
+The channel loop row comes from the channel's own configuration in the same run, and the
+drawn foot's row from the foot's, which both passed DRC, LVS and their planted layout faults
+(unit halves off their mirrored rows, caught by the centroid test, and a via stack left out of
+the foot's bias, caught by LVS). Both planted circuit faults were caught in the same run: trim
+element 3 drawn with element 2's length in the unit's schematic moved the model row out of its
+limit, and the column buffer's Miller capacitors drawn at 13.1 um instead of 31.1 um took its
+phase margin below 45 deg.
 
 The trim rows hold at 27 C at the supply that the die is trimmed at. A user trims once, so
 the project holds the same die to 3% after one trim at 27 C and 3.3 V wherever it runs: the
@@ -127,12 +141,12 @@ The same run printed the design review's covering figures:
 |---|---|---|---|
 | Largest trim step, codes 8 to 24 at 1 M (against 1.9%) | 1.57% | 1.72% | 1.42% |
 | Code sweep monotonic | yes | yes | yes |
-| Trimmed error at OUT, 100 k / 1 M, worst of 20 samples | +0.18 / +0.09% | +0.40 / +0.29% | -0.34 / -0.27% |
-| Trimmed error at OUT_CH, 100 k / 1 M, worst of 20 samples | +0.18 / +0.10% | +0.40 / +0.30% | -0.34 / -0.28% |
+| Trimmed error at OUT, 100 k / 1 M, worst of 20 samples | +0.11 / +0.10% | +0.32 / +0.28% | -0.34 / -0.29% |
+| Trimmed error at OUT_CH, 100 k / 1 M, worst of 20 samples | +0.11 / +0.10% | +0.32 / +0.28% | -0.34 / -0.29% |
 | Follower offset at VREF - 0.5 V, VREF, VREF + 0.5 V | -20, -21, -23 uV | -18, -19, -20 uV | -17, -18, -19 uV |
 | Buffer GBW at low, middle and high input | 5.6, 8.2, 5.9 MHz | 3.6, 7.6, 3.9 MHz | 8.2, 8.7, 8.8 MHz |
 
-The error at OUT_CH stays within 0.032% of the error at OUT in every sample, so the column
+The error at OUT_CH stays within 0.029% of the error at OUT in every sample, so the column
 buffer adds little gain error at the trim levels. The noise of one sample, the pins' noise and
 the supply rejection are in the datasheet.
 
@@ -159,14 +173,11 @@ Run the Python tests alone:
 
     make test
 
-The `.ci/run` of commit d79c70f on a clean clone took 1875 s (31 minutes) on 8 cores, over
-the 30 minutes that CI aims at, and passed. The column's rows took 1456 s of it and its
-planted faults 375 s, with the channel's configuration running beside them. The longest runs
-are the mux bench (about 10 minutes a corner, six operating points of the whole column), the
-function bench, the power-up runs that follow the locked rows, and the planted Miller fault's
-buffer deck at ff (about 6 minutes). Every operating point of the column falls back to gmin
-stepping, because the saved start names none of the extracted channel's op-amp nets. The
-miss and the attempts are in `signoff/pending` and the failure notes.
+The `.ci/run` of commit a652752 on a clean clone took 788 s (13 minutes) on 8 cores, inside
+the 30 minutes that CI aims at, and passed. The column's rows took 625 s of it and its planted
+faults 134 s, with the channel's and the foot's configurations running beside them. The
+column's operating points now start from saved points of the extracted channel and foot and
+no longer fall back to gmin stepping, which had taken the run to 1875 s at d79c70f.
 
 Other targets:
 
@@ -175,9 +186,9 @@ Other targets:
 | `make typ` | every bench of the column's configuration at the typical corner |
 | `make corners` | the whole sign-off run of the column |
 | `make trim CORNER=ss` | the trim bench at one corner |
-| `make layout` | the channel's GDS in `build/gds/` |
-| `make layout-plot` | the layout picture in `doc/` |
-| `make extracted` | the extracted channel with its fingers joined |
+| `make layout` | the channel's and the foot's GDS in `build/gds/` |
+| `make layout-plot` | the layout pictures in `doc/` |
+| `make extracted` | the extracted channel and foot with their fingers joined |
 | `make start` | the saved operating points of tt, ss and ff in `benches/start/` |
 | `make crossings` | each block's shortest bench at the four crossed corners, outside CI |
 | `make build/model/tt.json` | the model's parameters from its block runs at one corner |
@@ -185,9 +196,15 @@ Other targets:
 | `make plots` | the datasheet's curves from the model and the last sign-off run |
 | `make datasheet` | the datasheet's tables from the last sign-off run |
 
-The column benches start from a saved operating point of their corner. Without it every
-solution of the column took about 30 s of gmin stepping. The files are generated by
-`make start` and must be made again after a change to the column's bias.
+The column benches start from a saved operating point of their corner, taken from the same
+netlists that they simulate (the extracted channel and foot). `make start` writes the start
+bench's configuration from `signoff/lerpot.toml`, solves the column at each corner with
++0.2 uA in channel 0 at 27 C for the command benches and with no input current at the corner's
+own temperature for the plain decks, and keeps the 169 nets that hold still when the gain,
+trim and row pins change. The first operating point of the whole column then takes 3.1 s and
+54 iterations at tt, against 24.3 s and 1573 iterations of gmin stepping from the old start
+(`signoff sim` runs outside CI). The files must be made again after a change to the column's
+bias or to a drawn cell.
 
 ## Model
 
@@ -268,8 +285,10 @@ cross it on vertical tracks at fixed x.
 | Devices extracted | 1,048 (929 transistors, 115 rppd, 4 cap_cmim) |
 | DRC (the PDK's KLayout deck, without density and antenna rules), LVS (Magic and netgen) | 0 errors, match |
 
-These figures come from the extracted layout, in the channel configuration's sign-off run of
-the same clean-clone CI run (commit dd61c29).
+These figures come from the extracted layout, in the channel configuration's part of the
+clean-clone CI run of dd61c29. The channel's GDS has not changed since: built before and after
+its scripts moved to the shared drawing helpers, it showed no difference on any layer in a
+KLayout XOR, and the run of a652752 gave the same area with DRC and LVS clean.
 
 The string sets the width. Its ten units have their 73.7 k bases drawn as two halves of
 214.14 um each, on 22 rows at a 4 um pitch: unit k sits on rows k and 21 - k, so every unit and
@@ -302,7 +321,8 @@ rule for a finished chip, met by the chip's fill, and the channel is a cell insi
 A run of the channel configuration's DRC with density on, outside CI, missed eight global
 density rules (Activ 12.8% against at least 35%, GatPoly 8.8% against 15%, Metal1 to Metal4
 3.3 to 8.6% against 35%, Metal5 30.0% against 35%, TopMetal2 0% against 25%). Antenna rules
-are not run by the sign-off at all, and no antenna check has been made.
+are not run by the sign-off at all. The project's antenna bench runs the PDK's antenna deck
+alone on every drawn cell (below).
 
 Magic extracts each finger as a transistor of its own. `make extracted` joins the parallel
 fingers of each transistor again (`lerpot/fingers.py`, width and junction areas summed) and
@@ -310,13 +330,46 @@ keeps every extracted capacitor. The column benches simulate that netlist. One t
 tt took 77 s of CPU time on it against 164 s on Magic's netlist, with the trimmed errors within
 0.001% of each other (`signoff sim` runs outside CI).
 
+### Foot
+
+The foot, lerpot_foot, holds the shared blocks of the column: the bias, the gain decoder and
+the column buffer. `layout/foot.py` draws it as one flat cell in the channel's manner, with the
+drawing helpers that the channel's scripts use (`layout/draw.py`). It has the channel's width,
+and its top edge meets the channel's bottom edge: every vertical line of the channel except
+VREF continues to the foot's top edge at the same x and on the same metal, so a column is
+channels abutted over a foot. VREF is used by no device of the foot and ends at the
+abutment. IREF, GAIN1, GAIN0 and OUT are labelled at the foot's bottom edge.
+
+![Foot layout](doc/foot_layout.png)
+
+| Region | x (um) | Contents | Matching |
+|---|---|---|---|
+| bias | 8 to 115, and its two 300 um resistors along the bottom edge | the IREF mirror, VBN, VBP and the cascode lines, their four MIMs | the NMOS mirror as eight 2 um fingers in the order CASC VBN VBN VBPC VBPC VBN VBN CASC, the PMOS pair as VBP VBNC VBNC VBP, each with a dummy at both ends |
+| decoder | 140 to 450 | eight MIM line loads, then one slice a select line under the GSEL and GSELB tracks | plain rows |
+| summing stage | 494 to 523 | folded cascode sources, cascodes and mirrors in one column | sources and mirrors ABBA in pairs of fingers, cascodes ABBA, each with a dummy at both ends |
+| output | 525 to 557 | class-AB control and output pair, the zero resistors, both Miller capacitors in MIM above | |
+| shared half | 560.5 to 594.5 | the inverting input devices and the always-on dummy row switches | drawn as the channel's mux half, at the same x and in the same orientation |
+
+| Figure | Value |
+|---|---|
+| Width, height | 594.5 um, 100 um |
+| Area | 59,450 um2 |
+| Devices extracted | 183 (163 transistors, finger by finger, 6 rppd, 14 cap_cmim) |
+| DRC (the PDK's KLayout deck, without density and antenna rules), LVS (Magic and netgen) | 0 errors, match |
+| Antenna rules (the PDK's deck alone) | no violation |
+
+These figures come from the foot configuration's and the antenna bench's parts of the
+clean-clone CI run of a652752. The foot's height is set by the shared half, which is drawn
+exactly as the channel's mux half. Its planted fault leaves out the via stack that joins the
+bias mirror's gates to the VBN line, which LVS catches.
+
 ## Release
 
-`signoff run --release` was last run on each configuration on a clean clone of commit 07c5911,
-with its build made from source (`make netlists layout extracted`). Both printed SIGNOFF PASS
-and exited 0. Since then the locked limits have gained the controller's rows, which stand in
-`signoff/pending` until the controller exists, so the column's configuration ends SIGNOFF OPEN
-and no release can be cut.
+`signoff run --release` was run on the channel's and the foot's configurations on the clean
+clone of commit a652752 after its CI run, with the build that the run made from source. Both
+printed SIGNOFF PASS and exited 0. The column's configuration holds the controller's locked
+rows, which stand in `signoff/pending` until the controller exists, so it ends SIGNOFF OPEN
+and no release of the column can be cut.
 
 ## Open items
 
@@ -324,10 +377,9 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints:
 
 - the adjacent-channel isolation stretch row (75.2 dB at ss against 80 dB), which waits for
   a ramp source of about 25 ohm or less,
-- the CI time, 31 minutes against the 30 that CI aims at,
 - the controller's rows (ctrl_bench, ctrl_reset and the flow's slack, derate and routing rows),
-- the parts not built yet: the drawn foot, the drawn four-row column, LEF abstracts, the ramp
-  generator, the controller, the level shifters and their planted faults.
+- the parts not built yet: the drawn four-row column, LEF abstracts, the ramp generator, the
+  controller, the level shifters and their planted faults.
 
-DRC runs without the density and antenna rules (see Layout), and density waits for the drawn
-column.
+The sign-off's DRC runs without the density and antenna rules (see Layout). The antenna rules
+run in the project's antenna bench, and density waits for the drawn column.

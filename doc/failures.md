@@ -61,7 +61,8 @@ figure here is from the schematic: from a block's own testbench while it was bei
   clean-clone run of d79c70f then took 1875 s (rows 1456 s, faults 375 s), still over the
   30 minutes. The three attempts did not reach it, and the miss stands in the open items.
   Every operating point of the column falls back to gmin stepping because the saved start
-  names none of the extracted channel's op-amp nets, which is the next thing to mend.
+  names none of the extracted channel's op-amp nets. A start taken from the extracted cells
+  mended it (under Benches), and the clean-clone run of a652752 took 788 s.
 - **A trim change kicked the electrode by 38 mV.** Each trim bit's pin edge, and its TRIMB
   edge one driver delay later, inject gate charge from the 20 TGs that the bit drives across
   the ten units, and five bits switching together add up (37.7 mV at tt). The drawn channel
@@ -220,6 +221,32 @@ figure here is from the schematic: from a block's own testbench while it was bei
   start still named the shared blocks' nets at the column level (v(xcol.vbnc)), and in a deck a
   nodeset on a missing net is an error. The saved points were made again, and a new start must
   follow every change of the column's hierarchy.
+- **The saved start still left the column to gmin stepping.** It was taken from the schematic
+  leaves, while the benches simulate the extracted channel and foot, whose nets have other
+  names. The start bench now simulates the configuration's own cells, so the nodesets name the
+  benches' nets. The first operating point of the column fell from 24.3 s and 1573 iterations
+  to 3.1 s and 54 at tt, the function bench from 471 s to 231 s, and the clean-clone CI run
+  from 1875 s to 788 s.
+- **Every nodeset slowed every Newton iteration.** About 0.23 ms for each nodeset on the
+  column: 547 nodesets made the first operating point 11.8 s against 4.1 s at the same 91
+  iterations, and with the string's nets (551) gmin stepping came back (1018 iterations). The
+  start keeps only the 169 nets that hold still while the gain, trim and row pins change.
+- **Leaving the decoder out by name dropped its reference nets.** Without PG, NG and the
+  starved stages' rail nodes, 109 nets failed and the linearity deck fell back to gmin
+  stepping. Nets are now chosen by whether they move across four pin states.
+- **A start taken with +0.2 uA failed the 100 k linearity operating point.** The plain decks
+  start with no input current and at the corner's own temperature (ss runs at 0 C, up to
+  55 mV from a 27 C start), so each corner now has two saved points.
+- **The divider noise deck read 219,987 pA.** With `noopiter gminsteps=0` source stepping
+  alone failed once the foot was drawn, and ngspice took its transient operating point in a
+  wrong state without a word. The supply-rejection deck read 72,753 nA/V at 10 kHz the same
+  way. Both decks, and the noise deck, keep ngspice's default order and read 31.3 pA and
+  92.1 nA/V at tt.
+- **Gmin stepping remains in three decks.** The linearity deck at ss (56 s), the noise deck at
+  ss (116 s) and the crosstalk deck at tt (34 s) still step gmin from the saved start, though
+  they reach the intended state. With every one of the column's 1,291 nets set exactly the
+  solution converges in 50 iterations, while small changes of the saved set flip the outcome.
+  The cause is not found.
 - **The mode-change bench would not load with its line load.** The row's value reaches the
   header as `.param lines=four`, and ngspice stopped on the undefined parameter four. The bench
   reads the value from the environment and leaves that one header line out.
@@ -246,6 +273,12 @@ figure here is from the schematic: from a block's own testbench while it was bei
   result.
 - **Noise tests passed with any value.** `pytest.approx` allows 1e-12 absolute by default,
   the size of a density in A/rtHz. Those tests now pass `abs=0`.
+
+## Antennas
+
+- **The PDK's antenna deck exits 1 whenever it finds a violation.** Its exit code alone
+  cannot tell a finding from a failure, so the antenna bench accepts a non-zero exit only
+  when the report lists violations, and prints their count for the row to judge.
 
 ## Foot layout
 

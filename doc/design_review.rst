@@ -443,7 +443,11 @@ Runs outside CI
 - DR33: the trim change from 16 to 15 made alone at 100 k puts 24.7 mV on IN at ff (a
   ``signoff sim`` run of the modechange testbench with the extracted foot), the same as the
   combined change, so the combined change's margin belongs to the trim drivers and not to the
-  decoder, whose lines move IN by at most 7.2 mV in the first 16 us.
+  decoder, whose lines move IN by at most 7.2 mV in the first 16 us. At the crossing of fast
+  transistors with slow passives, 3.6 V and 0 C, the combined change put 36.6 mV on IN on the
+  schematic, over its row. Trim bits 8 us apart gave the same, trim before gain 22.7 mV and
+  trim pins with 1 us edges 10.5 mV, so the mend is set down for the level shifters or the
+  controller, and the miss stands in the open items (Crossed corners, Mode changes).
 
 Found sound
 -----------

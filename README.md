@@ -153,7 +153,11 @@ the supply rejection are in the datasheet.
 Each block's shortest bench was also run once outside CI at four crossed corners (slow
 transistors with fast passives, slow and hot, fast and hot at 3.0 V, fast and cold at 3.6 V
 with slow passives) and with the rppd sheet resistance swept from 234 to 286 ohm/sq, on the
-schematic. Every row was met. The record is in Crossed corners (`make crossings`).
+schematic. Every row was met there but one: at fast transistors and slow passives, 3.6 V and
+0 C, the combined mode change put 36.6 mV on IN against its 25 mV row, from the trim steps made
+at 100 k. Trim pins with 1 us edges gave 10.5 mV, and trim before gain 22.7 mV, so the mend is
+set down for the level shifters or the controller. The record is in Crossed corners
+(`make crossings`).
 
 ## Using it
 
@@ -377,6 +381,9 @@ Everything not met or not built is listed in `signoff/pending`, which CI prints:
 
 - the adjacent-channel isolation stretch row (75.2 dB at ss against 80 dB), which waits for
   a ramp source of about 25 ohm or less,
+- the combined mode change at the crossing of fast transistors with slow passives, 3.6 V and
+  0 C (36.6 mV against 25 mV, schematic), which waits for slower trim-pin edges from the level
+  shifters or the controller's order,
 - the controller's rows (ctrl_bench, ctrl_reset and the flow's slack, derate and routing rows),
 - the parts not built yet: the drawn four-row column, LEF abstracts, the ramp generator, the
   controller, the level shifters and their planted faults.

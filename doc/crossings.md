@@ -43,10 +43,12 @@ test the whole column rather than a block and take the longest.
 | Multiplexer | mux | settle |
 | Channel and buffer, large signal | linearity | inl |
 | Trimmed string and trim procedure | trim | trim_error_100k, trim_error_1m, trim_code |
+| Gain decoder and mode changes | modechange | gain_down_in to combined_change_settle, select_lines |
 
 ## Results
 
-Every row was met at every crossing, and every run ended with exit status 0.
+Every row was met at every crossing but one: the combined mode change at ff_cold_high (below).
+Every run ended with exit status 0.
 
 ### Loop
 
@@ -190,3 +192,45 @@ figure that the sign-off run prints at tt for the same sample. The summary line 
 shows step_max_pct and monotonic as none, since only sample 1 prints them. The figures are in
 the command log of sample 1 (`spec/trim/rshNNN_temp_27_sample_1/command.log` under each run's
 folder).
+
+### Mode changes
+
+Limits: at most 25 mV on IN and OUT within 1 mV in at most 500 us for each change, and the
+select lines at most 0.2 V beyond either rail. The modechange bench was run at commit
+a668210, with the bench added to `benches/crossings.toml`, on the schematic channel with the
+hand-written foot and the redrawn decoder, at both ends of the select lines' load
+(`--at lines=four` and `--at lines=full`), with 10 ns edges on every pin through 1 k. Each
+run is `signoff sim benches/crossings.toml modechange --corner CORNER --at lines=LOAD
+--samples 0 -j 1`, which `make crossings` does not make, since it needs the load.
+
+| Corner | Load | IN, 1 M to 100 k / back / trim 16 to 15 / combined (mV) | Settling, same order (us) | Lines beyond the rails | Line edges | Time | Status |
+|---|---|---|---|---|---|---|---|
+| ss_fastpassive | four rows | 5.03 / 0.50 / 10.1 / 16.8 | 17.1 / 84.5 / 47.5 / 24.6 | 2.9 mV | 1.49 to 1.63 us | 32 s | met |
+| ss_fastpassive | 32 rows | 3.95 / 0.75 / 10.1 / 16.8 | 21.0 / 84.8 / 47.5 / 24.7 | 0.7 mV | 5.36 to 6.16 us | 30 s | met |
+| ss_hot | four rows | 5.01 / 0.58 / 10.7 / 16.8 | 22.3 / 136.7 / 63.5 / 26.4 | 2.3 mV | 1.91 to 2.01 us | 33 s | met |
+| ss_hot | 32 rows | 4.39 / 0.80 / 10.7 / 16.8 | 26.1 / 137.5 / 63.5 / 27.4 | 0.7 mV | 6.01 to 6.94 us | 34 s | met |
+| ff_hot_low | four rows | 5.94 / 0.54 / 15.0 / 23.4 | 17.1 / 83.1 / 47.4 / 24.7 | 2.8 mV | 1.11 to 1.17 us | 31 s | met |
+| ff_hot_low | 32 rows | 4.63 / 0.67 / 15.0 / 23.3 | 19.7 / 84.0 / 47.4 / 24.7 | 0.7 mV | 3.91 to 4.58 us | 31 s | met |
+| ff_cold_high | four rows | 10.5 / 0.47 / 22.7 / 36.6 | 20.5 / 132.9 / 62.3 / 26.3 | 2.7 mV | 0.76 to 0.83 us | 35 s | combined missed |
+| ff_cold_high | 32 rows | 4.79 / 0.49 / 22.7 / 36.4 | 22.0 / 133.5 / 62.3 / 26.4 | 0.8 mV | 2.44 to 2.78 us | 36 s | combined missed |
+
+The decoder holds its lines at every crossing. The slowest edge, 6.9 us at ss_hot on 32 rows,
+leaves the lines settled well before the trim steps 16 us after the gain bits.
+
+The combined change misses at ff_cold_high, where fast transistors at 3.6 V and 0 C meet the
+highest sheet resistance. Its excursion comes from the trim steps made at 100 k, after the
+gain change, where one trim bit's edge puts more on IN than at 1 M (22.7 mV for the trim
+change alone at 1 M). Three runs at ff_cold_high on four rows, each a copy of the bench with
+one change, tried to mend it:
+
+| Attempt | Combined change on IN | Status |
+|---|---|---|
+| trim bits 8 us apart instead of 2 us | 36.6 mV | missed: one bit's own kick sets the peak |
+| trim bits first, at 1 M, and the gain bits 16 us after the last of them | 22.7 mV | met |
+| trim pins with 1 us edges, gain pins with 10 ns edges | 10.5 mV (the gain step's), trim change alone 3.6 mV | met |
+
+The trim drivers sit in the drawn channel. The cheapest mend lies in what drives the trim
+pins: the level shifters will give their TRIM outputs edges of about 1 us, or the controller
+will apply the trim before the gain. Until one of them is built the miss stands in the open
+items.
+

@@ -177,9 +177,10 @@ Run the Python tests alone:
 
     make test
 
-The `.ci/run` of commit a652752 on a clean clone took 788 s (13 minutes) on 8 cores, inside
-the 30 minutes that CI aims at, and passed. The column's rows took 625 s of it and its planted
-faults 134 s, with the channel's and the foot's configurations running beside them. The
+The `.ci/run` of commit bb87280 on a clean clone took 596 s (10 minutes) on 8 cores, inside
+the 30 minutes that CI aims at, and passed, with every figure equal to those of the run of
+a652752 (788 s) that the results above name. The column's rows took 470 s of it and its
+planted faults 105 s, with the channel's and the foot's configurations running beside them. The
 column's operating points now start from saved points of the extracted channel and foot and
 no longer fall back to gmin stepping, which had taken the run to 1875 s at d79c70f.
 

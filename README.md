@@ -109,8 +109,9 @@ every row with its typical value, and the curves.
 The mode-change rows run at both ends of the select lines' load: the lines of a drawn
 four-row column (four channels' gates) and the gates of 32 channels with the 3.2 mm line
 (about 1.7 pF on each GSEL line and 2.7 pF on each GSELB line). The combined change meets its
-row by 0.3 mV at ff. The trim step from 16 to 15 made alone at 100 k gives the same 24.7 mV, so
-that margin belongs to the trim drivers of the drawn channel, not to the decoder.
+row by 0.3 mV at ff. The trim step from 16 to 15 made alone at 100 k gives the same 24.7 mV (a
+`signoff sim` run of a copy of the modechange bench outside CI, extracted channel and foot, ff),
+so that margin belongs to the trim drivers of the drawn channel, not to the decoder.
 
 The channel loop row comes from the channel's own configuration in the same run, and the
 drawn foot's row from the foot's, which both passed DRC, LVS and their planted layout faults

@@ -448,6 +448,9 @@ Runs outside CI
   schematic, over its row. Trim bits 8 us apart gave the same, trim before gain 22.7 mV and
   trim pins with 1 us edges 10.5 mV, so the mend is set down for the level shifters or the
   controller, and the miss stands in the open items (Crossed corners, Mode changes).
+- DR33: modechange runs outside CI at ff, extracted channel and foot, GAIN and TRIM through
+  100 ohm: the combined change put 24.5 mV on IN with 10 ns edges, 38.7 mV with 2 ns, 5.8 mV
+  with 1 us.
 
 Found sound
 -----------

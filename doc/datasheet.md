@@ -59,6 +59,7 @@ the shared inverting half of the multiplexer with the class-AB output.
 | RE at 3.0 V | 0.2 | | 1.9 | V |
 | Row slot | | 1.5625 | | us |
 | Row overlap (make before break) | 10 | | 30 | ns |
+| GAIN and TRIM pin edge time | 10 | | | ns |
 | Electrode double layer | | 0.75 | | nF |
 
 Rows overlap so that the buffer never sees a gap with no row selected, which would open its
@@ -112,6 +113,9 @@ and OUT takes some time to settle. A change is made in this order:
 1. GAIN1 and GAIN0 change together, or at most 1 us apart.
 2. 16 us later, the changed trim bits of every channel change one at a time, from TRIMk_4 down
    to TRIMk_0, 2 us apart, because bits that switch together add their charge on IN.
+
+The change figures under Electrical characteristics are for 10 ns edges on GAIN and TRIM;
+faster edges put more charge on IN, and 2 ns edges fail the combined change's 25 mV row at ff.
 
 The gain decoder drives each select line through its own current-starved inverter, so that
 the loop follows a gain change, and GSELk and GSELBk start together. A line's edge time grows
